@@ -1,0 +1,81 @@
+* Buffer block bench
+
+* feed the supply
+vsupply vdd 0 {vdd}
+vsense_buffer vdd buffer_supply 0
+
+* build the bias references, one diode each at its PTAT current
+bref_buffer vdd ref_buffer i=0.75m*(temper+273.15)/300.15
+xref_buffer ref_buffer ref_buffer 0 0 npn13G2 Nx=1
+ebias_buffer vb_buffer 0 ref_buffer 0 1
+bref_vga vdd ref_vga i=0.145m*(temper+273.15)/300.15
+xref_vga ref_vga ref_vga 0 0 npn13G2 Nx=1
+ebias_vga vb_vga 0 ref_vga 0 1
+bref_pair vdd ref_pair i=1.0m*(temper+273.15)/300.15
+xref_pair ref_pair ref_pair 0 0 npn13G2 Nx=1
+ebias_pair centre 0 ref_pair 0 1
+
+* drive the buffer from 50 ohm into one VGA
+vsource source 0 dc 0 ac 1
+rsource source in 50
+xbuffer in_pin out buffer_supply vb_buffer 0 buffer
+vprobe_in in in_pin 0
+rq_source inq 0 50
+xvga out inq outi vdd vdd vdd si0 si1 si2 si3 si4 sq0 sq1 sq2 sq3 sq4 di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 vb_vga vdd 0 vga_pair
+
+* set both VGAs to full code
+bdi0 di0 0 i=100u*(temper+273.15)/300.15
+bdi1 di1 0 i=100u*(temper+273.15)/300.15
+bdi2 di2 0 i=100u*(temper+273.15)/300.15
+bdi3 di3 0 i=100u*(temper+273.15)/300.15
+bdi4 di4 0 i=100u*(temper+273.15)/300.15
+bdq0 dq0 0 i=100u*(temper+273.15)/300.15
+bdq1 dq1 0 i=100u*(temper+273.15)/300.15
+bdq2 dq2 0 i=100u*(temper+273.15)/300.15
+bdq3 dq3 0 i=100u*(temper+273.15)/300.15
+bdq4 dq4 0 i=100u*(temper+273.15)/300.15
+
+* load outi with the VGA transformer and interpolator pair
+xtransformer outi vdd pair_p centre pair_n xfmr_ct2 lp=100p ls=150p k=0.7 kh=0.5
+xpair_p collector_p pair_p 0 0 npn13G2 Nx=2
+xpair_n collector_n pair_n 0 0 npn13G2 Nx=2
+rcollector_p vdd collector_p 100
+rcollector_n vdd collector_n 100
+
+* probe an unloaded copy for the output impedance
+rsource_alone in_alone 0 50
+xbuffer_alone in_alone out_alone vdd vb_buffer 0 buffer
+iprobe_out 0 out_alone dc 0 ac 1
+
+.control
+
+* keep the DC results across plots
+let dc = vector(3)
+
+* measure the operating point
+op
+let dc[0] = v(out)
+let dc[1] = v(vdd) - v(xbuffer.supply)
+let dc[2] = 1000*i(vsense_buffer)
+
+* measure at 80 GHz
+ac lin 1 80e9 80e9
+let gain = v(out)/v(in_pin)
+let gain_db = 20*log10(mag(gain))
+let zin = v(in_pin)/i(vprobe_in)
+let zin_re = real(zin)
+let zin_im = imag(zin)
+let zout_re = real(v(out_alone))
+let zout_im = imag(v(out_alone))
+let vce = dc[0]
+let vce_diode = dc[1]
+let current = dc[2]
+echo "buffer_vce_v = $&vce"
+echo "buffer_diode_vce_v = $&vce_diode"
+echo "buffer_current_ma = $&current"
+echo "buffer_gain_db = $&gain_db"
+echo "buffer_zin_re_ohm = $&zin_re"
+echo "buffer_zin_im_ohm = $&zin_im"
+echo "buffer_zout_re_ohm = $&zout_re"
+echo "buffer_zout_im_ohm = $&zout_im"
+.endc

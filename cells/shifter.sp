@@ -1,0 +1,51 @@
+* Gibrot analog top
+
+.subckt shifter rfin outp outn outct vdd vddd iref gnd
++ ic0 ic1 ic2 ic3 ic4 qc0 qc1 qc2 qc3 qc4 ineg qneg vi0 vi1 vi2 vq0 vq1 vq2
+
+* quadrature split and trim
+xhybrid rfin hyb_i hyb_q gnd hybrid
+xtrim_i hyb_i vi0 vi1 vi2 gnd varbank
+xtrim_q hyb_q vq0 vq1 vq2 gnd varbank
+
+* bias
+xbias iref vdd gnd vb_buf vb_vga vb_int ntail bias
+
+* buffers
+xbuf_i hyb_i buf_i vdd vb_buf gnd buffer
+xbuf_q hyb_q buf_q vdd vb_buf gnd buffer
+
+* VGAs, dump side straight to vdd
+xvga buf_i buf_q vga_i vga_q vdd vdd
++ si0 si1 si2 si3 si4 sq0 sq1 sq2 sq3 sq4
++ di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 vb_vga vdd gnd vga_pair
+
+* VGA transformers, secondary centre tap at vb_int
+* The Q secondary is wound the other way, so Q leads I at the output and the
+* states turn the way the table counts.
+xvgat_i vga_i vdd int_ip vb_int int_in xfmr_ct2 lp=100p ls=150p k=0.7 kh=0.5
+xvgat_q vga_q vdd int_qn vb_int int_qp xfmr_ct2 lp=100p ls=150p k=0.7 kh=0.5
+
+* interpolator
+xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp
+
+* output transformer
+xoutt int_op vdd int_on outp outct outn xfmr_ct lp=200p ls=200p k=0.7 kh=0.5
+
+* steering bits, d high puts the slice on the signal side
+xbit_i0 ic0 vddd ntail si0 di0 gnd bitdrv
+xbit_i1 ic1 vddd ntail si1 di1 gnd bitdrv
+xbit_i2 ic2 vddd ntail si2 di2 gnd bitdrv
+xbit_i3 ic3 vddd ntail si3 di3 gnd bitdrv
+xbit_i4 ic4 vddd ntail si4 di4 gnd bitdrv
+xbit_q0 qc0 vddd ntail sq0 dq0 gnd bitdrv
+xbit_q1 qc1 vddd ntail sq1 dq1 gnd bitdrv
+xbit_q2 qc2 vddd ntail sq2 dq2 gnd bitdrv
+xbit_q3 qc3 vddd ntail sq3 dq3 gnd bitdrv
+xbit_q4 qc4 vddd ntail sq4 dq4 gnd bitdrv
+
+* quadrant selects, d high turns the b side on
+xsel_i ineg vddd ntail sib sia gnd bitdrv
+xsel_q qneg vddd ntail sqb sqa gnd bitdrv
+
+.ends shifter

@@ -1,0 +1,1 @@
+"""Gibrot phase shifter: calibration, measurements and simulator session."""

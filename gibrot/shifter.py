@@ -1,0 +1,177 @@
+"""Gibrot shifter bench"""
+
+import os
+import sys
+
+import numpy as np
+
+from gibrot import calibrate, measure, table
+from gibrot.session import Session, SpiceError
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+CAL_FREQ = 80e9
+BAND = np.arange(76e9, 84.5e9, 1e9)
+CAL_VDD, CAL_VDDD, CAL_TEMP = 1.8, 1.2, 27.0
+SOURCE_OHM = 50.0
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SystemExit(f"shifter bench: {name} is not set; run it through signoff")
+    return value
+
+
+def netlist(header, cells, blocking=False):
+    """The whole shifter between a 50 ohm port and the mixer transconductor."""
+    lines = ["* Gibrot shifter bench",
+             f".include {header}",
+             f".include {cells}",
+             f".include {os.path.join(os.environ['PDK_ROOT'], STDCELLS)}",
+             f".include {os.path.join(ROOT, 'cells', 'shifter.sp')}",
+             ".options sparse",
+             "vsupply vdd 0 {vdd}",
+             "vlogic vddd 0 {vddd}",
+             "vload vcc 0 {vdd}",
+             "ireference vdd iref dc 100u",
+             "vsource source 0 dc 0 ac 1",
+             f"rsource source port {SOURCE_OHM} noisy=0"]
+    if blocking:
+        lines += ["cblock port rfin 10p"]
+    else:
+        lines += ["rport port rfin 1m noisy=0"]
+    ports = " ".join(table.LOGIC_PORTS)
+    lines += [f"xdut rfin outp outn outct vdd vddd iref 0 {ports} shifter",
+              "xload outp outn outct vcc 0 mixer_gm"]
+    for port in table.LOGIC_PORTS:
+        lines += [f"vl_{port} l_{port} 0 dc 0", f"xl_{port} {port} l_{port} vddd 0 sg13g2_buf_1"]
+    # resistor noise probe
+    lines += ["vprobe probe_source 0 dc 0 ac 1",
+              "rprobe probe_source probe 1k noisy=0",
+              "xprobe probe 0 0 rppd w=1u l=5u",
+              ".end"]
+    return "\n".join(lines) + "\n"
+
+
+class Bench:
+    """The shifter loaded in one ngspice session, set up state by state."""
+
+    def __init__(self, folder, blocking=False):
+        path = os.path.join(folder, "shifter_bench.cir")
+        with open(path, "w") as deck:
+            deck.write(netlist(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), blocking))
+        self.session = Session(os.path.join(folder, "ngspice.log"))
+        self.session.load(path)
+        self.vddd = float(environment("SIGNOFF_VDDD"))
+        self.runs = 0
+
+    def condition(self, vdd, vddd, temp):
+        """Supplies and temperature; reset keeps the sample's mismatch draw."""
+        self.vddd = vddd
+        self.session.command(f"alterparam vdd={vdd}")
+        self.session.command(f"alterparam vddd={vddd}")
+        self.session.command("reset")
+        self.session.command(f"option temp={temp}")
+
+    def state(self, row, vi, vq):
+        for port, level in table.logic_levels(row, vi, vq).items():
+            self.session.command(f"alter vl_{port} dc={level * self.vddd}")
+
+    def ac(self, row, vi, vq, freqs):
+        self.state(row, vi, vq)
+        self.session.command("destroy all")
+        if len(freqs) == 1:
+            self.session.command(f"ac lin 1 {freqs[0]} {freqs[0]}")
+        else:
+            self.session.command(f"ac lin {len(freqs)} {freqs[0]} {freqs[-1]}")
+        self.runs += 1
+        output = self.session.vector("outp") - self.session.vector("outn")
+        return output, self.session.vector("port")
+
+    def output(self, row, vi, vq):
+        return self.ac(row, vi, vq, [CAL_FREQ])[0][0]
+
+    def noise_figure(self, row, vi, vq):
+        output, _ = self.ac(row, vi, vq, [CAL_FREQ])
+        self.session.command(f"noise v(outp,outn) vsource lin 1 {CAL_FREQ} {CAL_FREQ}")
+        density = self.session.vector("onoise_spectrum")[0] ** 2
+        return measure.noise_figure_db(density, output[0], SOURCE_OHM)
+
+    def resistor_noise_ratio(self):
+        """Noise of a lone 1 kohm-class rppd against 4kTR, which must be near 1."""
+        self.session.command("destroy all")
+        self.session.command("ac lin 1 1e9 1e9")
+        divider = self.session.vector("probe")[0]
+        self.session.command("noise v(probe) vprobe lin 1 1e9 1e9")
+        density = self.session.vector("onoise_spectrum")[0] ** 2
+        resistance = (divider * 1e3 / (1 - divider)).real
+        kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
+        expected = 4 * measure.BOLTZMANN * kelvin * resistance * abs(1 - divider) ** 2
+        return density / expected
+
+
+def evaluate(bench, calibrated, log):
+    """Figures of a calibrated table at the bench's present conditions."""
+    responses, ports = [], []
+    for row in calibrated.rows:
+        output, port = bench.ac(row, calibrated.vi, calibrated.vq, BAND)
+        responses.append(output)
+        ports.append(port)
+    responses, ports = np.array(responses), np.array(ports)
+    center = int(np.argmin(np.abs(BAND - CAL_FREQ)))
+    targets = calibrate.TARGETS_DEG
+    band_rms = [measure.phase_rms_deg(responses[:, k], targets) for k in range(BAND.size)]
+    for freq, rms in zip(BAND, band_rms):
+        log(f"  {freq / 1e9:.0f} GHz: phase rms {rms:.2f} deg")
+    gains = measure.gain_db(responses[:, center])
+    strongest = calibrated.rows[int(np.argmax(gains))]
+    figures = {
+        "phase_rms_deg": measure.phase_rms_deg(responses[:, center], targets),
+        "phase_rms_band_deg": max(band_rms),
+        "gain_rms_db": measure.gain_rms_db(responses[:, center]),
+        "gain_mean_db": float(gains.mean()),
+        "s11_worst_db": float(np.max(measure.s11_db(ports))),
+        "nf_db": bench.noise_figure(strongest, calibrated.vi, calibrated.vq),
+    }
+    return figures, responses[:, center]
+
+
+def main():
+    folder = environment("SIGNOFF_DIR")
+    corner = environment("SIGNOFF_CORNER")
+    vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
+    vddd = float(environment("SIGNOFF_VDDD"))
+
+    def log(text):
+        print(text, file=sys.stderr, flush=True)
+
+    try:
+        bench = Bench(folder)
+        ratio = bench.resistor_noise_ratio()
+        log(f"rppd noise against 4kTR: {ratio:.3f}")
+        if not 0.9 < ratio < 1.1:
+            raise SystemExit(f"shifter bench: rppd noise is {ratio:.3f} of 4kTR, so noise figures would be wrong")
+
+        # calibrate at 27 C and 1.8 V
+        log(f"calibrating at corner {corner} process, {CAL_TEMP:g} C, {CAL_VDD} V")
+        bench.condition(CAL_VDD, CAL_VDDD, CAL_TEMP)
+        calibrated, _ = calibrate.calibrate(bench.output, log)
+        with open(os.path.join(folder, "table.txt"), "w") as record:
+            record.write(f"vi {calibrated.vi} vq {calibrated.vq}\n")
+            for state, row in enumerate(calibrated.rows):
+                record.write(f"{state} {row.i_code} {row.q_code} {row.i_neg} {row.q_neg}\n")
+
+        # evaluate at the corner
+        log(f"evaluating at {vdd} V, {temp:g} C")
+        bench.condition(vdd, vddd, temp)
+        figures, _ = evaluate(bench, calibrated, log)
+        log(f"{bench.runs} analyses")
+    except (SpiceError, measure.MeasureError, calibrate.CalibrationError) as error:
+        raise SystemExit(f"shifter bench: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,58 @@
+"""Gibrot stability figure"""
+
+import os
+import sys
+
+from gibrot import decks, measure
+
+FAST = dict(early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9), band_hz=(10e9, None))
+SLOW = dict(early=(0.5e-9, 2.5e-9), late=(18e-9, 20e-9), band_hz=(0.2e9, 10e9), step=2e-12)
+SIDE_REFERENCE = 1e-3
+
+
+def side_waves(waves):
+    """Common modes, the interpolator output, the VGA outputs and the bias nodes."""
+    side = {"out_cm": (waves["outp"] + waves["outn"]) / 2,
+            "interp_cm": (waves["xdut.int_op"] + waves["xdut.int_on"]) / 2,
+            "interp_diff": waves["xdut.int_op"] - waves["xdut.int_on"]}
+    return side | {node.split(".")[-1]: waves[node] for node in decks.WATCHED[4:]}
+
+
+def rings(folder, name):
+    """Ring figures of one state: the main output first, then every side node."""
+    figures = {}
+    time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_fast.txt"), decks.WATCHED)
+    figures["diff"] = measure.ring_db(time, waves["outp"] - waves["outn"], decks.KICK, **FAST)
+    for label, wave in side_waves(waves).items():
+        figures[label] = measure.ring_db_against(time, wave, decks.KICK, SIDE_REFERENCE, **FAST)
+
+    # below 10 GHz, over a longer window
+    time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_slow.txt"), decks.WATCHED)
+    slow = {"diff": waves["outp"] - waves["outn"]} | side_waves(waves)
+    for label, wave in slow.items():
+        figures[f"low_{label}"] = measure.ring_db_against(time, wave, decks.KICK, SIDE_REFERENCE, **SLOW)
+    return figures
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise SystemExit("stability figure: SIGNOFF_DIR is not set; run it through signoff")
+    worst = {}
+    try:
+        for name in ("highest", "quadrant"):
+            for label, value in rings(folder, name).items():
+                print(f"stability figure: {name} {label} {value:.1f} dB", file=sys.stderr)
+                worst[label] = max(worst.get(label, -1e9), value)
+    except measure.MeasureError as error:
+        raise SystemExit(f"stability figure: {error}")
+    side = [value for label, value in worst.items() if label != "diff" and not label.startswith("low_")]
+    low = [value for label, value in worst.items() if label.startswith("low_")]
+    print(f"ring_diff_db = {worst['diff']:.2f}")
+    print(f"ring_side_db = {max(side):.2f}")
+    print(f"ring_low_db = {max(low):.2f}")
+    print(f"ring_db = {max(worst.values()):.2f}")
+
+
+if __name__ == "__main__":
+    main()

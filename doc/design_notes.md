@@ -1,0 +1,24 @@
+# Design notes
+
+Each entry is a failure met while the design was built, with its cause and the fix that went in.
+
+## Bias feeds starve the stages
+A base feed of a few kohm from the bias line dropped 14 mV or more with the buffer's base current (beta is about 650 at tt and 200 at slow_hot), which costs about 40% of the current. The feeds in buffer and vga_pair are 270 ohm of rppd, and each replica in the bias block sits behind a scaled base resistor that makes up for the stages' base current and feed drop, so the compensation follows beta over the corners. If a feed value changes, the replica resistor in the bias block must change with it.
+
+## Off steering pairs leak the cascode swing
+With 60 fF of bypass on each steering base, the off pairs passed the cascode-node swing to the VGA output through their base resistance, and the phase spread over codes 1 to 31 was 19 degrees. Each unit now carries 600 fF on each of its steering bases, which brought the spread to about 3 degrees at tt. The kit allows at most 5625 um2 in one MIM device, so the bypass is one cap per unit and base, not one per slice.
+
+## Coil models missing from a cell's own check
+signoff checks each listed cell on its own, and a cell that instantiates a coil failed with "no .subckt coil". The cells that hold coils (buffer, hybrid) include the coil models themselves. ngspice then warns of the redefinition, which is harmless because both copies are the same file.
+
+## Temperature-tracking source followed the sheet resistance
+A plain Widlar source made its current from a resistor alone, so stage currents were off by about 10% at the ss and ff corners. The bias block now takes a fixed feed less VBE/R and adds two DeltaVBE/R cells, balanced at 27 C so that the resistor spread cancels there. About 3% remains at the temperature extremes.
+
+## Reference diode at the wrong drain voltage
+The bit-driver sinks copied the reference 8% high because the reference ran at VDS = VGS while the sinks sit at 0.2 to 0.5 V. A drain resistor on the reference device brings its VDS near the sinks'. Finger counts must also match: ng=4 in the reference against ng=1 in the sink moved the copy by 8%.
+
+## States turned the wrong way
+The first whole-shifter run stepped by -22.5 degrees for a table that counts up, so the function figure was 0 of 16. The Q path lagged I by 90 degrees at the output. The Q VGA transformer's secondary is now wound the other way, so Q leads I and the states turn the way the table counts.
+
+## Control-language traps in the benches
+A vector made in one analysis is gone after `destroy all` or `reset`, so the logic level is kept in a shell variable. `$&vector[index]` does not expand in `echo`, so each value is copied to a scalar first. `<` and `>` redirect output in a control block, so comparisons use `lt` and `gt`.
