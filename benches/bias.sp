@@ -13,12 +13,12 @@ btemp temp 0 v=temper
 * buffer loads, 270 ohm feeds, collectors one diode below vdd
 xbuf_feed_i vb_buf buf_base_i 0 rppd w=2u l=1.8u b=0
 vbuf_meter_i buf_supply_i buf_col_i 0
-xbuf_i buf_col_i buf_base_i 0 0 npn13G2 Nx=4
-xbuf_diode_i vdd vdd buf_supply_i 0 npn13G2 Nx=8
+xbuf_i buf_col_i buf_base_i 0 0 npn13G2 Nx=6
+xbuf_diode_i vdd vdd buf_supply_i 0 npn13G2 Nx=12
 xbuf_feed_q vb_buf buf_base_q 0 rppd w=2u l=1.8u b=0
 vbuf_meter_q buf_supply_q buf_col_q 0
-xbuf_q buf_col_q buf_base_q 0 0 npn13G2 Nx=4
-xbuf_diode_q vdd vdd buf_supply_q 0 npn13G2 Nx=8
+xbuf_q buf_col_q buf_base_q 0 0 npn13G2 Nx=6
+xbuf_diode_q vdd vdd buf_supply_q 0 npn13G2 Nx=12
 
 * VGA loads, 31 units behind one 270 ohm feed each
 xvga_feed_i vb_vga vga_base_i 0 rppd w=2u l=1.8u b=0
@@ -155,7 +155,7 @@ let i_bias = -i(vdd_bias)
 let scale = (v(temp) + 273.15)/300.15
 
 * compare with PTAT targets
-let err_buf = abs(i_buf/(3m*scale) - 1)
+let err_buf = abs(i_buf/(4.5m*scale) - 1)
 let err_vga = abs(i_vga/(145u*scale) - 1)
 let err_int = abs(i_int/(2m*scale) - 1)
 let err = err_buf

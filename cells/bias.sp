@@ -34,7 +34,7 @@ xsum_diode sum sum vdd vdd sg13_hv_pmos w=80u l=2u ng=2   $ unit of the output m
 * the stages draw from the output node and for the drop in their 270 ohm feeds.
 xbuf_source vb_buf sum vdd vdd sg13_hv_pmos w=844u l=2u ng=21   $ 0.75 mA
 xbuf_replica vb_buf buf_base gnd gnd npn13G2 Nx=1   $ contract device
-xbuf_comp vb_buf buf_base gnd rppd w=1u l=5.9u   $ 1.6 kohm, two Nx=4 stages
+xbuf_comp vb_buf buf_base gnd rppd w=1u l=7.5u   $ 2 kohm, two Nx=6 stages
 xbuf_decap vb_buf gnd cap_cmim w=30u l=30u   $ 1.35 pF
 
 * VGA replica

@@ -3,32 +3,36 @@
 
 .subckt hybrid rfin outi outq gnd
 
-* coupled coils
-* The primary runs rfin to outq and the secondary runs outi to the isolated
-* port, so outi takes the coupled wave and leads outq by 90 degrees.
-xcoils rfin outq outi iso xfmr lp=131p ls=131p k=0.624
+* Coupled windings
+* Take I from the coupled port and Q from the through port, so that I leads Q
+* by 90 degrees. The through port lags the coupled port in this hybrid.
+xwinding rfin outq outi isolated xfmr lp=119p ls=119p k=0.67   $ 3 dB split at 80 GHz into the buffer loads
 
-* coupling capacitors between the windings
-xnear rfin outi cap_cmim w=3.78u l=3.78u   $ 22 fF
-xfar outq iso cap_cmim w=4.92u l=4.92u   $ 37.1 fF
+* Coupling caps
+xcouple_in rfin outi cap_cmim w=3.5u l=3.5u   $ 19 fF, sets the I to Q phase
+xcouple_out outq isolated cap_cmim w=6.1u l=6.1u   $ 57 fF, sets the I to Q amplitude
 
-* port shunts
-* The outputs get none. The buffer input and the trim bank already carry more
-* than the coupler needs there.
-xshunt_rfin rfin gnd cap_cmim w=3.03u l=3.03u   $ 14.2 fF
-xshunt_iso iso gnd cap_cmim w=4.88u l=4.88u   $ 36.5 fF
+* Shunt caps
+* Leave outi and outq without a shunt cap. The buffer input and a mid-code
+* varactor bank already exceed the port capacitance the hybrid needs there,
+* and the ends were sized with those loads in place.
+xshunt_in rfin gnd cap_cmim w=3.1u l=3.1u   $ 15 fF, input match
+xshunt_isolated isolated gnd cap_cmim w=3.3u l=3.3u   $ 17 fF, isolated port match
 
-* isolated port termination
-* Use rppd here and not rsil, whose temperature coefficient would move the I/Q
-* balance between corners.
-xterm iso gnd gnd rppd w=10u l=1.65u b=0   $ 50 ohm
+* Isolated port termination
+* Use rppd, not rsil, so that the termination barely moves with temperature.
+xterminate isolated gnd gnd rppd w=10u l=1.65u   $ 50 ohm, wide so that width error stays small
 
-* DC return for outq
-* outq reaches rfin through the primary and would float when rfin is AC-coupled.
-xreturn outq gnd gnd rppd w=0.5u l=18u b=0   $ 9.6 kohm
+* Output DC ties
+* Tie both outputs to ground, so each sits at 0 V even with an AC-coupled
+* source. The tie on outi is a twin that keeps the two loads equal.
+xtie_q outq gnd gnd rppd w=0.5u l=10u   $ 5 kohm, negligible at RF
+xtie_i outi gnd gnd rppd w=0.5u l=10u   $ 5 kohm, matches the Q tie
 
+* Wire loads
 cw_rfin rfin gnd 2f
 cw_outi outi gnd 2f
 cw_outq outq gnd 2f
-cw_iso iso gnd 2f
+cw_isolated isolated gnd 2f
+
 .ends hybrid

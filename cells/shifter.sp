@@ -23,8 +23,8 @@ xvga buf_i buf_q vga_i vga_q vdd vdd
 * VGA transformers, secondary centre tap at vb_int
 * The Q secondary is wound the other way, so Q leads I at the output and the
 * states turn the way the table counts.
-xvgat_i vga_i vdd int_ip vb_int int_in xfmr_ct2 lp=100p ls=150p k=0.7 kh=0.5
-xvgat_q vga_q vdd int_qn vb_int int_qp xfmr_ct2 lp=100p ls=150p k=0.7 kh=0.5
+xvgat_i vga_i vdd int_ip vb_int int_in xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
+xvgat_q vga_q vdd int_qn vb_int int_qp xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
 
 * interpolator
 xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp

@@ -1,25 +1,24 @@
-* Quadrature trim varactor bank
+* Varactor bank
 .subckt varbank rf b0 b1 b2 gnd
 
-* A bit at vddd inverts the channel under its gate and adds capacitance on rf.
-* Source and drain sit on rf at 0 V, so the gate must see an AC ground. Each
-* gate therefore gets a bypass capacitor of more than ten times its inverted
-* capacitance, fed from its bit through a high-value rppd.
+* Gate feeds
+* Feed each gate through 10 kohm and hold it at RF ground with its own cap.
+* The RF current then returns through the cap, not through the logic driver.
+xfeed0 b0 gate0 gnd rppd w=0.5u l=20u   $ 10 kohm, isolates the driver
+xfeed1 b1 gate1 gnd rppd w=0.5u l=20u   $ 10 kohm, isolates the driver
+xfeed2 b2 gate2 gnd rppd w=0.5u l=20u   $ 10 kohm, isolates the driver
 
-* bit 0, one unit
-xvar0 rf gate0 rf gnd sg13_lv_nmos w=0.62u l=0.32u ng=1   $ 0.32 um gate for a Cmax/Cmin near 3.5
-xfeed0 b0 gate0 gnd rppd w=0.5u l=18u b=0   $ 9.6 kohm
-xbypass0 gate0 gnd cap_cmim w=5u l=5u   $ 38 fF
+* Gate bypass caps
+xbypass0 gate0 gnd cap_cmim w=5.66u l=5.66u   $ 49 fF, ten times the bit 0 varactor
+xbypass1 gate1 gnd cap_cmim w=8u l=8u   $ 97 fF, twice bit 0
+xbypass2 gate2 gnd cap_cmim w=11.32u l=11.32u   $ 194 fF, four times bit 0
 
-* bit 1, two units
-xvar1 rf gate1 rf gnd sg13_lv_nmos w=1.24u l=0.32u ng=2
-xfeed1 b1 gate1 gnd rppd w=0.5u l=18u b=0
-xbypass1 gate1 gnd cap_cmim w=7.1u l=7.1u   $ 76 fF
+* Binary-weighted varactors
+* Source and drain sit on rf at 0 V. A bit at vddd inverts the channel, a bit at
+* 0 V leaves it depleted. The 0.2 um length trades tuning ratio against
+* channel loss.
+xvaractor0 rf gate0 rf gnd sg13_lv_nmos w=1.5u l=0.2u ng=1   $ weight 1, about 2.5 fF step
+xvaractor1 rf gate1 rf gnd sg13_lv_nmos w=3u l=0.2u ng=2   $ weight 2
+xvaractor2 rf gate2 rf gnd sg13_lv_nmos w=6u l=0.2u ng=4   $ weight 4
 
-* bit 2, four units
-xvar2 rf gate2 rf gnd sg13_lv_nmos w=2.48u l=0.32u ng=4
-xfeed2 b2 gate2 gnd rppd w=0.5u l=18u b=0
-xbypass2 gate2 gnd cap_cmim w=10u l=10u   $ 150 fF
-
-cw_rf rf gnd 1f
 .ends varbank

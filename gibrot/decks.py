@@ -129,15 +129,18 @@ def stability_deck():
     lines += ["", ".control", "op", "let vlogic_level = v(vddd)", 'set vlogic = "$&vlogic_level"']
     probes = " ".join(f"v({node})" for node in WATCHED)
     for name, row in (("highest", HIGHEST), ("quadrant", QUADRANT)):
-        lines += ["", f"* {name} gain state"] + set_state(row, 4, 4)
-        lines += ["tran 0.25p 2.3n 0 0.25p", f"wrdata stability_{name}_fast.txt {probes}", "destroy all",
-                  "tran 5p 20.1n 0 5p", f"wrdata stability_{name}_slow.txt {probes}", "destroy all"]
-    lines += ['echo "stability_runs = 4"', ".endc", ".end"]
+        lines += ["", f"* {name} gain state", "reset"] + set_state(row, 4, 4)
+        lines += ["tran 0.5p 2.1n 0 1p", f"wrdata stability_{name}_fast.txt {probes}", "destroy all"]
+
+    # supply and bias modes below 10 GHz do not depend on the state
+    lines += ["", "* below 10 GHz, highest gain state", "reset"] + set_state(HIGHEST, 4, 4)
+    lines += ["tran 5p 20.1n 0 10p", f"wrdata stability_highest_slow.txt {probes}", "destroy all"]
+    lines += ['echo "stability_runs = 3"', ".endc", ".end"]
     return lines
 
 
-COMPRESSION_DBM = np.arange(-31, -1, 2.0)
-STEP_TIME = 0.25e-9
+COMPRESSION_DBM = np.arange(-30, -2, 3.0)
+STEP_TIME = 0.2e-9
 
 
 def compression_deck():
@@ -153,7 +156,7 @@ def compression_deck():
     lines.insert(lines.index("rsource source port 50"),
                  f"bsource source 0 v = pwl(time, {envelope}) * sin(2 * pi * 80e9 * time)")
     lines += ["", ".control", "op", "let vlogic_level = v(vddd)", 'set vlogic = "$&vlogic_level"'] + set_state(HIGHEST, 4, 4)
-    lines += [f"tran 0.25p {stop:g} 0 0.25p", "wrdata compression.txt v(outp) v(outn)",
+    lines += [f"tran 0.5p {stop:g} 0 0.5p", "wrdata compression.txt v(outp) v(outn)",
               f'echo "compression_steps = {len(amplitudes)}"', ".endc", ".end"]
     return lines
 
@@ -161,7 +164,7 @@ def compression_deck():
 STAGES = ("xbuf_i", "xbuf_q", "xvga", "xinterp")
 # Design current of each stage at 27 C in mA: the part that is PTAT, and the
 # part that is not (the 100 uA reference and the twelve 100 uA bit sinks).
-STAGES_DESIGN = {"buf_i": (3.0, 0.0), "buf_q": (3.0, 0.0), "vga": (9.0, 0.0), "interp": (8.0, 0.0),
+STAGES_DESIGN = {"buf_i": (4.5, 0.0), "buf_q": (4.5, 0.0), "vga": (9.0, 0.0), "interp": (8.0, 0.0),
                  "bias_bits": (2.2, 1.3)}
 
 

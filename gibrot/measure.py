@@ -125,6 +125,18 @@ def envelope(time, wave, band_hz, step=0.25e-12):
     return grid, np.abs(filtered)
 
 
+def window_levels(time, wave, kick, early, late, band_hz, step=0.25e-12):
+    """Peak band-limited magnitude in the early and the late window after a kick."""
+    grid, magnitude = envelope(time, wave, band_hz, step)
+    levels = []
+    for start, stop in (early, late):
+        chosen = (grid >= kick + start) & (grid <= kick + stop)
+        if not np.any(chosen):
+            raise MeasureError(f"no samples between {start:g} s and {stop:g} s after the kick")
+        levels.append(float(magnitude[chosen].max()))
+    return levels
+
+
 def ring_db(time, wave, kick, early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9),
             band_hz=(10e9, None), floor=1e-3, step=0.25e-12):
     """Ring-down of an output after a kick, late envelope against early envelope.
@@ -132,32 +144,19 @@ def ring_db(time, wave, kick, early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9),
     Raises MeasureError when the early envelope is under floor: a dead chain
     gives no figure.
     """
-    grid, env = envelope(time, wave, band_hz, step)
-    windows = []
-    for start, stop in (early, late):
-        chosen = (grid >= kick + start) & (grid <= kick + stop)
-        if not np.any(chosen):
-            raise MeasureError(f"no samples between {start:g} s and {stop:g} s after the kick")
-        windows.append(env[chosen].max())
-    early_level, late_level = windows
+    early_level, late_level = window_levels(time, wave, kick, early, late, band_hz, step)
     if early_level < floor:
         raise MeasureError(f"early envelope {early_level:.3g} V is under the {floor:g} V floor: the chain is dead")
-    return float(20 * np.log10(late_level / early_level))
+    return float(20 * np.log10(max(late_level, 1e-30) / early_level))
 
 
 def ring_db_against(time, wave, kick, reference, early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9),
                     band_hz=(10e9, None), step=0.25e-12):
     """Late envelope of a side node against the larger of its early envelope and a reference level."""
-    grid, env = envelope(time, wave, band_hz, step)
-    levels = []
-    for start, stop in (early, late):
-        chosen = (grid >= kick + start) & (grid <= kick + stop)
-        if not np.any(chosen):
-            raise MeasureError(f"no samples between {start:g} s and {stop:g} s after the kick")
-        levels.append(env[chosen].max())
     if reference <= 0:
         raise MeasureError("the reference level must be positive")
-    return float(20 * np.log10(max(levels[1], 1e-30) / max(levels[0], reference)))
+    early_level, late_level = window_levels(time, wave, kick, early, late, band_hz, step)
+    return float(20 * np.log10(max(late_level, 1e-30) / max(early_level, reference)))
 
 
 def states_in_order(measured_deg, table_deg):

@@ -22,11 +22,16 @@ def rings(folder, name):
     """Ring figures of one state: the main output first, then every side node."""
     figures = {}
     time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_fast.txt"), decks.WATCHED)
-    figures["diff"] = measure.ring_db(time, waves["outp"] - waves["outn"], decks.KICK, **FAST)
+    difference = waves["outp"] - waves["outn"]
+    figures["early_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, FAST["early"], FAST["late"],
+                                                      FAST["band_hz"])[0]
+    figures["diff"] = measure.ring_db(time, difference, decks.KICK, **FAST)
     for label, wave in side_waves(waves).items():
         figures[label] = measure.ring_db_against(time, wave, decks.KICK, SIDE_REFERENCE, **FAST)
 
     # below 10 GHz, over a longer window
+    if name != "highest":
+        return figures
     time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_slow.txt"), decks.WATCHED)
     slow = {"diff": waves["outp"] - waves["outn"]} | side_waves(waves)
     for label, wave in slow.items():
@@ -41,13 +46,19 @@ def main():
     worst = {}
     try:
         for name in ("highest", "quadrant"):
-            for label, value in rings(folder, name).items():
+            figures = rings(folder, name)
+            early = figures.pop("early_mv")
+            print(f"stability figure: {name} early envelope {early:.2f} mV", file=sys.stderr)
+            worst["early_mv"] = min(worst.get("early_mv", 1e9), early)
+            for label, value in figures.items():
                 print(f"stability figure: {name} {label} {value:.1f} dB", file=sys.stderr)
                 worst[label] = max(worst.get(label, -1e9), value)
     except measure.MeasureError as error:
         raise SystemExit(f"stability figure: {error}")
+    early = worst.pop("early_mv")
     side = [value for label, value in worst.items() if label != "diff" and not label.startswith("low_")]
     low = [value for label, value in worst.items() if label.startswith("low_")]
+    print(f"ring_early_mv = {early:.3f}")
     print(f"ring_diff_db = {worst['diff']:.2f}")
     print(f"ring_side_db = {max(side):.2f}")
     print(f"ring_low_db = {max(low):.2f}")
