@@ -30,6 +30,9 @@ xvgat_q vga_q vdd int_qn vb_int int_qp xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
 xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp
 
 * output transformer
+* The damping holds the quad's collector swing under the 1.6 V breakdown limit
+* at -15 dBm and 1.98 V, because the pair has no degeneration to bound its current.
+xdamp int_op int_on gnd rppd w=6u l=1.25u   $ 66 ohm differential, 1.53 V peak at fast_cold
 xoutt int_op vdd int_on outp outct outn xfmr_ct lp=200p ls=200p k=0.7 kh=0.5
 
 * steering bits, d high puts the slice on the signal side

@@ -110,9 +110,15 @@ def swing_deck():
     pairs = transistors()
     lines += ["", ".control", "op", "let vlogic_level = v(vddd)", 'set vlogic = "$&vlogic_level"'] + set_state(HIGHEST, 4, 4)
     lines += ["tran 0.5p 1.5n 1.0n", "let vce_max = 0"]
-    for _, _, collector, _, emitter in pairs:
-        lines += [f"let vce = vecmax({_voltage(collector)} - {_voltage(emitter)})",
-                  "if vce > vce_max", "let vce_max = vce", "end"]
+    blocks = sorted({block for block, *_ in pairs})
+    for block in blocks:
+        lines += [f"let vce_{block[1:]} = 0"]
+        for name, _, collector, _, emitter in pairs:
+            if name == block:
+                lines += [f"let vce = vecmax({_voltage(collector)} - {_voltage(emitter)})",
+                          f"if vce gt vce_{block[1:]}", f"let vce_{block[1:]} = vce", "end"]
+        lines += [f'echo "vce_{block[1:]}_v = $&vce_{block[1:]}"',
+                  f"if vce_{block[1:]} gt vce_max", f"let vce_max = vce_{block[1:]}", "end"]
     lines += ['echo "vce_max_v = $&vce_max"', ".endc", ".end"]
     return lines
 

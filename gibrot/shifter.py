@@ -30,7 +30,9 @@ def netlist(header, cells, blocking=False):
              f".include {cells}",
              f".include {os.path.join(os.environ['PDK_ROOT'], STDCELLS)}",
              f".include {os.path.join(ROOT, 'cells', 'shifter.sp')}",
-             ".options sparse",
+             # Newton from the zero start never converges on this circuit, so go
+             # straight to gmin stepping; the solution is the same, in a third of the time.
+             ".options sparse noopiter",
              "vsupply vdd 0 {vdd}",
              "vlogic vddd 0 {vddd}",
              "vload vcc 0 {vdd}",

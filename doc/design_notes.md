@@ -22,3 +22,13 @@ The first whole-shifter run stepped by -22.5 degrees for a table that counts up,
 
 ## Control-language traps in the benches
 A vector made in one analysis is gone after `destroy all` or `reset`, so the logic level is kept in a shell variable. `$&vector[index]` does not expand in `echo`, so each value is copied to a scalar first. `<` and `>` redirect output in a control block, so comparisons use `lt` and `gt`.
+
+## Noise figure over the limit at slow_hot
+With the VGA transformers at their first values (100 pH primary, 150 pH secondary), the noise figure of the highest-gain calibrated state was 19.6 dB at slow_hot against the specification's 16 dB. A per-device breakdown of the .noise run showed the interpolator pair devices at 62% of the output noise: the gain ahead of them was too low once the HBTs slowed down hot. The VGA transformers were retuned to a 30 pH primary and a 100 pH secondary, which moves their resonance onto 80 GHz with the VGA output capacitance and steps the voltage up into the interpolator. The figure fell to 16.1 dB. The buffers then held 42% of the noise, so their gain device went from Nx=4 at 3 mA to Nx=6 at 4.5 mA at the same current density, with its diode supply and the bias block's replica resistor scaled to match. That took about 0.9 dB more off at the (31, 0) state.
+
+## Interpolator swing over the breakdown limit at fast_cold
+After the retune, gain at fast_cold was 44 dB, and at -15 dBm input the interpolator quad reached 2.08 V collector-emitter at vdd 1.98 V. The pair has no degeneration, so its current is not bounded by its bias and the output tank's high impedance sets the swing. A differential rppd across the output transformer primary lowers that impedance. 200 ohm brought the peak to 1.77 V, which was still over the 1.6 V limit.
+
+## Shifter bench too slow for the CI budget
+Each AC run of the whole shifter took 1.1 s, because Newton's method from the zero start never converged and ngspice then fell back to gmin stepping. The mismatch rows run eight samples at every corner, so the shifter bench runs 36 times. The session now sets noopiter and goes straight to gmin stepping, which gives the same solution in 0.3 s.
+100 ohm gave 1.65 V. 66 ohm (rppd, 6 um by 1.25 um) gives 1.53 V at fast_cold, at a cost of about 15 dB of gain at every corner, which the chain had to spare, and 0.3 dB of noise figure. A 10 ohm emitter degeneration in the interpolator pair with 100 ohm of damping reached 1.59 V, with less margin and a bias change, so it was not kept.
