@@ -3,21 +3,25 @@
 PYTHON ?= python3
 CONFIG = signoff/gibrot.toml
 
-.PHONY: typical test pytest signoff decks
+.PHONY: typical test decks check-decks pytest signoff
 
 # Calibrate and evaluate the sixteen states at 80 GHz, typical corner
 typical:
-	signoff sim $(CONFIG) shifter --corner tt
+	signoff sim $(CONFIG) shifter --corner tt --samples 0
 
-# Known-answer tests, then the whole sign-off
-test: pytest signoff
+# Generated decks, known-answer tests, then the whole sign-off
+test: check-decks pytest signoff
+
+# Rewrite the generated bench decks
+decks:
+	$(PYTHON) -m gibrot.decks
+
+# Fail when the committed decks differ from what the generator writes now
+check-decks: decks
+	git diff --exit-code -- benches
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
 	signoff run $(CONFIG)
-
-# Rewrite the generated bench decks
-decks:
-	$(PYTHON) -m gibrot.decks

@@ -66,9 +66,19 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - The I varactor bank had a DC level only through the source at rfin. Behind an LNA's blocking capacitor the I bank's source and drain float, so its capacitance follows history and temperature while the Q bank's does not.
      - degrades phase_rms_band over temperature
      - outi is tied to gnd inside the hybrid through several kohm of rppd.
-     - function bench driven through a 10 pF blocking capacitor at every corner, power.hybrid_i_dc_mv
+     - function bench driven through a 10 pF blocking capacitor at every corner, power.trim_i_dc_mv and trim_q_dc_mv
    * - C3
      - The stability figure used only the differential output above 10 GHz, so a common-mode oscillation of the interpolator, or a bias-line mode below 10 GHz, passed.
      - stability row passes falsely
      - The same ring-down limit is applied to the common mode of the output and the interpolator, the interpolator's own output, the VGA outputs and the four bias nodes, and a second run takes 0.2 to 10 GHz over a 20 ns window.
      - stability.ring_side_db and ring_low_db inside stability.ring_db at every corner
+   * - D1
+     - The gain of the whole chain spans about 20 dB between slow_hot and fast_cold. Tuned for noise at slow_hot, the interpolator quad reached 2.08 V collector-emitter at -15 dBm and 1.98 V at fast_cold, because its pseudo-differential pair has no degeneration.
+     - blocked vce_max
+     - A 66 ohm differential rppd across the output transformer primary.
+     - swing.vce_max_v and swing.vce_interp_v at every corner
+   * - D2
+     - The mismatch rows carry no corner list, so their eight samples run at every corner and the shifter bench runs 36 times in one sign-off. At 1.1 s an analysis, that alone was about 200 core-minutes.
+     - would break the CI budget
+     - The shifter session skips Newton's first attempt from the zero start (noopiter), which never converged here, and goes straight to gmin stepping: 0.3 s an analysis for the same solution.
+     - the CI wall time in the README's results

@@ -131,7 +131,7 @@ KICK = 50e-12
 
 def stability_deck():
     supply = f"pwl(0 {{vdd}} {KICK:g} {{vdd}} {KICK + 2e-12:g} {{vdd + 0.05}})"
-    lines = preamble("Gibrot stability bench", f"pwl(0 0 {KICK:g} 0 {KICK + 2e-12:g} 0.1)", supply=supply)
+    lines = preamble("Gibrot stability bench", f"pwl(0 0 {KICK:g} 0 {KICK + 2e-12:g} 1.0)", supply=supply)
     lines += ["", ".control", "op", "let vlogic_level = v(vddd)", 'set vlogic = "$&vlogic_level"']
     probes = " ".join(f"v({node})" for node in WATCHED)
     for name, row in (("highest", HIGHEST), ("quadrant", QUADRANT)):
@@ -176,7 +176,7 @@ STAGES_DESIGN = {"buf_i": (4.5, 0.0), "buf_q": (4.5, 0.0), "vga": (9.0, 0.0), "i
 
 def power_deck():
     ramp = "pwl(0 0 100n {vdd})"
-    lines = preamble("Gibrot power bench", "dc 0", supply=ramp, logic="pwl(0 0 100n {vddd})",
+    lines = preamble("Gibrot power bench", "dc 0", blocking=True, supply=ramp, logic="pwl(0 0 100n {vddd})",
                      reference="pwl(0 0 100n 100u)")
     grounded = {}
     for block, path, _, _, emitter in transistors():
@@ -201,7 +201,8 @@ def power_deck():
                   f"let stages = stages + i_{block}"]
     lines += ["let rest_ma = 1000 * (i_vdd - stages)", 'echo "stage_bias_bits_ma = $&rest_ma"',
               "let vddd_ma = 1000 * i_vddd", 'echo "vddd_ma = $&vddd_ma"',
-              "let hybrid_i_mv = 1000 * v(xdut.hyb_i)[last]", 'echo "hybrid_i_dc_mv = $&hybrid_i_mv"',
+              "let trim_i_mv = 1000 * v(xdut.hyb_i)[last]", "let trim_q_mv = 1000 * v(xdut.hyb_q)[last]",
+              'echo "trim_i_dc_mv = $&trim_i_mv"', 'echo "trim_q_dc_mv = $&trim_q_mv"',
               ".endc", ".end"]
     return lines
 

@@ -136,6 +136,10 @@ def evaluate(bench, calibrated, log):
         "s11_worst_db": float(np.max(measure.s11_db(ports))),
         "nf_db": bench.noise_figure(strongest, calibrated.vi, calibrated.vq),
     }
+    errors = measure.phase_errors_deg(responses[:, center], targets)
+    for state in range(table.STATES):
+        figures[f"phase_error_state{state}_deg"] = float(errors[state])
+        figures[f"gain_state{state}_db"] = float(gains[state])
     return figures, responses[:, center]
 
 
