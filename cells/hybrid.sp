@@ -9,15 +9,15 @@
 xwinding rfin outq outi isolated xfmr lp=119p ls=119p k=0.67   $ 3 dB split at 80 GHz into the buffer loads
 
 * Coupling caps
-xcouple_in rfin outi cap_cmim w=3.5u l=3.5u   $ 19 fF, sets the I to Q phase
+xcouple_in rfin outi cap_cmim w=3.78u l=3.78u   $ 22 fF, sets the I to Q phase with the Nx=6 buffer load
 xcouple_out outq isolated cap_cmim w=6.1u l=6.1u   $ 57 fF, sets the I to Q amplitude
 
 * Shunt caps
 * Leave outi and outq without a shunt cap. The buffer input and a mid-code
 * varactor bank already exceed the port capacitance the hybrid needs there,
 * and the ends were sized with those loads in place.
-xshunt_in rfin gnd cap_cmim w=3.1u l=3.1u   $ 15 fF, input match
-xshunt_isolated isolated gnd cap_cmim w=3.3u l=3.3u   $ 17 fF, isolated port match
+xshunt_in rfin gnd cap_cmim w=3.2u l=3.2u   $ 16 fF, input match, keeps s11 under -18 dB at fast_cold
+xshunt_isolated isolated gnd cap_cmim w=3.2u l=3.2u   $ 16 fF, isolated port match, trims I to Q amplitude to 0 dB
 
 * Isolated port termination
 * Use rppd, not rsil, so that the termination barely moves with temperature.

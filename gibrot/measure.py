@@ -228,3 +228,19 @@ def read_wrdata(path, names):
         raise MeasureError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
     waves = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
     return _finite("time", data[:, 0]), waves
+
+
+def phase_rms_band_worst_deg(responses, target_deg):
+    """Worst over frequency of the rms phase error over states.
+
+    responses[state, frequency]; the common phase is removed at each frequency.
+    """
+    responses = _finite("responses", responses)
+    if responses.ndim != 2:
+        raise MeasureError("responses must be states by frequencies")
+    return max(phase_rms_deg(responses[:, index], target_deg) for index in range(responses.shape[1]))
+
+
+def s11_worst_db(port_voltages, emf=1.0):
+    """Worst return loss over every state and frequency."""
+    return float(np.max(s11_db(port_voltages, emf)))

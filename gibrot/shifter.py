@@ -123,17 +123,16 @@ def evaluate(bench, calibrated, log):
     responses, ports = np.array(responses), np.array(ports)
     center = int(np.argmin(np.abs(BAND - CAL_FREQ)))
     targets = calibrate.TARGETS_DEG
-    band_rms = [measure.phase_rms_deg(responses[:, k], targets) for k in range(BAND.size)]
-    for freq, rms in zip(BAND, band_rms):
-        log(f"  {freq / 1e9:.0f} GHz: phase rms {rms:.2f} deg")
+    for index, freq in enumerate(BAND):
+        log(f"  {freq / 1e9:.0f} GHz: phase rms {measure.phase_rms_deg(responses[:, index], targets):.2f} deg")
     gains = measure.gain_db(responses[:, center])
     strongest = calibrated.rows[int(np.argmax(gains))]
     figures = {
         "phase_rms_deg": measure.phase_rms_deg(responses[:, center], targets),
-        "phase_rms_band_deg": max(band_rms),
+        "phase_rms_band_deg": measure.phase_rms_band_worst_deg(responses, targets),
         "gain_rms_db": measure.gain_rms_db(responses[:, center]),
         "gain_mean_db": float(gains.mean()),
-        "s11_worst_db": float(np.max(measure.s11_db(ports))),
+        "s11_worst_db": measure.s11_worst_db(ports),
         "nf_db": bench.noise_figure(strongest, calibrated.vi, calibrated.vq),
     }
     errors = measure.phase_errors_deg(responses[:, center], targets)

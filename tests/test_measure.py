@@ -207,3 +207,18 @@ def test_read_wrdata(tmp_path):
     path.write_text("0 1 0 garbled\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+def test_band_worst_picks_the_worst_frequency_in_both_orders():
+    good = vectors(TARGETS)
+    bad = vectors(TARGETS + np.array([3.0, -3.0] * 8))
+    assert measure.phase_rms_band_worst_deg(np.stack([good, bad], axis=1), TARGETS) == pytest.approx(3.0, abs=1e-9)
+    assert measure.phase_rms_band_worst_deg(np.stack([bad, good], axis=1), TARGETS) == pytest.approx(3.0, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_rms_band_worst_deg(good, TARGETS)
+
+
+def test_s11_worst_picks_the_worst_in_both_orders():
+    matched, poor = 0.5 + 0.01, 2 / 3
+    assert measure.s11_worst_db([[matched, poor]]) == pytest.approx(20 * np.log10(1 / 3), abs=1e-9)
+    assert measure.s11_worst_db([[poor], [matched]]) == pytest.approx(20 * np.log10(1 / 3), abs=1e-9)
