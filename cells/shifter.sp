@@ -23,7 +23,7 @@ xvga buf_i buf_q vga_i vga_q vdd vdd
 * VGA transformers, secondary centre tap at vb_int
 * The Q secondary is wound the other way, so Q leads I at the output and the
 * states turn the way the table counts.
-xvgat_i vga_i vdd int_ip vb_int int_in xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
+xvgat_i vga_i vdd int_ip vb_int int_in xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5   $ 30 pH tunes the VGA output to 80 GHz, 1:1.8 step-up into the pair for noise
 xvgat_q vga_q vdd int_qn vb_int int_qp xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
 
 * interpolator
@@ -33,7 +33,7 @@ xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd
 * The damping holds the quad's collector swing under the 1.6 V breakdown limit
 * at -15 dBm and 1.98 V, because the pair has no degeneration to bound its current.
 xdamp int_op int_on gnd rppd w=6u l=1.25u   $ 66 ohm differential, 1.53 V peak at fast_cold
-xoutt int_op vdd int_on outp outct outn xfmr_ct lp=200p ls=200p k=0.7 kh=0.5
+xoutt int_op vdd int_on outp outct outn xfmr_ct lp=200p ls=200p k=0.7 kh=0.5   $ peaks at 80 GHz into the mixer transconductor
 
 * steering bits, d high puts the slice on the signal side
 xbit_i0 ic0 vddd ntail si0 di0 gnd bitdrv

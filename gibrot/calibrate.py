@@ -15,16 +15,22 @@ class CalibrationError(RuntimeError):
     """Calibration could not place the states."""
 
 
-def choose_varactors(i_phase_deg, q_phase_deg, quadrature_deg=90.0):
+def choose_varactors(i_phase_deg, q_phase_deg, quadrature_deg=90.0, tolerance_deg=0.25):
     """Varactor pair that brings Q closest to quadrature with I.
 
     i_phase_deg[v] is the I path's phase with the I bank at code v, and
-    q_phase_deg[v] the Q path's with the Q bank at code v.
+    q_phase_deg[v] the Q path's with the Q bank at code v. Many pairs with the
+    same code difference give nearly the same skew, so among those within
+    tolerance_deg of the best, the pair nearest mid code is taken. That keeps
+    trim in hand for temperature and ageing on both banks.
     """
     i_phase = measure._finite("I phases", i_phase_deg, 2 ** table.VARACTOR_BITS)
     q_phase = measure._finite("Q phases", q_phase_deg, 2 ** table.VARACTOR_BITS)
     skew = measure.wrap_deg(q_phase[None, :] - i_phase[:, None] - quadrature_deg)
-    vi, vq = np.unravel_index(np.argmin(np.abs(skew)), skew.shape)
+    codes = np.arange(2 ** table.VARACTOR_BITS)
+    spread = np.abs(codes[:, None] - table.VARACTOR_MID) + np.abs(codes[None, :] - table.VARACTOR_MID)
+    near = np.abs(skew) <= np.abs(skew).min() + tolerance_deg
+    vi, vq = np.unravel_index(np.argmin(np.where(near, spread, np.iinfo(int).max)), skew.shape)
     return int(vi), int(vq), float(skew[vi, vq])
 
 

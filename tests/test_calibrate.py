@@ -76,3 +76,20 @@ def test_calibration_fails_on_dead_path():
 def test_neighbours_stay_in_range():
     assert len(calibrate.neighbours(table.Row(0, 31, 0, 1))) == 3
     assert len(calibrate.neighbours(table.Row(10, 10, 0, 0))) == 8
+
+
+def test_varactor_choice_prefers_mid_code_among_equals():
+    # both banks move their own path by the same step, so equal codes cancel
+    step = 1.4
+    i_phase = [30 - step * (code - 4) for code in range(8)]
+    q_phase = [120 - step * (code - 4) for code in range(8)]
+    vi, vq, skew = calibrate.choose_varactors(i_phase, q_phase)
+    assert (vi, vq) == (4, 4) and abs(skew) < 1e-9
+    # a skew of two steps is taken by splitting it between the banks
+    q_phase = [120 + 2 * step - step * (code - 4) for code in range(8)]
+    vi, vq, skew = calibrate.choose_varactors(i_phase, q_phase)
+    assert abs(skew) < 1e-9 and vq - vi == 2 and abs(vi - 4) + abs(vq - 4) == 2
+    # and in the other order
+    q_phase = [120 - 2 * step - step * (code - 4) for code in range(8)]
+    vi, vq, skew = calibrate.choose_varactors(i_phase, q_phase)
+    assert abs(skew) < 1e-9 and vi - vq == 2 and abs(vi - 4) + abs(vq - 4) == 2

@@ -38,3 +38,6 @@ The hybrid was sized against the Nx=4 buffer. With the Nx=6 buffer its I minus Q
 
 ## Dead-chain floor after the damping
 The output damping lowered the Q of the output tank, so the response to the 2 ps edge had mostly decayed by 0.1 ns. With a 0.1 V edge the early envelope was 4.5 mV at fast_cold and 0.7 mV at slow_hot even with 0.4 V, under the 1 mV floor. The edge at rfin is now 1 V of EMF, which gives 1.5 mV at slow_hot. The floor itself is unchanged.
+
+## Varactor pair chosen at the edge of its range
+The first calibration took the first pair with the least quadrature skew, so at tt it settled at vi=6, vq=7 although the banks only needed one step between them. Many pairs with the same code difference give nearly the same skew. Among the pairs within 0.25 degrees of the best, calibration now takes the one nearest mid code, which leaves trim on both banks for temperature.
