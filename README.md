@@ -59,31 +59,31 @@ Both need `signoff`, the project's sign-off command, on the PATH, with ngspice 4
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 8d08253 (2026-12-19), on the schematic netlists with estimated wire loads. No block is drawn or extracted yet, and no figure comes from a model. The run took 566 s of wall time on 8 cores, and `signoff run` ended SIGNOFF OPEN: every row that has a bench was met, and the six rows that wait for the model, the decoder and its flow are on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c20a631 (2026-12-19), on the schematic netlists with estimated wire loads. No block is drawn or extracted yet, and no figure comes from a model. The run took 702 s of wall time on 8 cores, and `signoff run` ended SIGNOFF OPEN: every row that has a bench was met, and the six rows that wait for the model, the decoder and its flow are on the pending list.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
 | function (states in order) | 16 | 16 | 16 | 16 | 16 |
-| phase rms at 80 GHz (deg) | 2 (tt) | 0.35 | | | |
-| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.34 to 0.58 | | | |
-| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.23 | 1.72 | 0.86 | 1.48 |
-| gain rms at 80 GHz (dB) | 1 | 0.07 | 0.09 | 0.10 | 0.09 |
-| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.06 to 0.09 | | | |
-| mean gain at 80 GHz (dB) | 0 or more | 15.8 | 6.1 | 19.1 | 11.8 |
-| worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.9 | -25.1 | -20.7 | -25.2 |
-| noise figure, highest-gain state (dB) | 16 | 10.7 | 15.3 | 8.8 | 11.3 |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.29 | | | |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.29 to 0.55 | | | |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.32 | 1.54 | 0.86 | 1.13 |
+| gain rms at 80 GHz (dB) | 1 | 0.06 | 0.08 | 0.10 | 0.05 |
+| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.05 to 0.11 | | | |
+| mean gain at 80 GHz (dB) | 0 or more | 16.1 | 6.3 | 19.1 | 11.9 |
+| worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.6 | -25.2 | -20.7 | -25.0 |
+| noise figure, highest-gain state (dB) | 16 | 10.7 | 15.1 | 8.8 | 11.5 |
 | supply power (mW) | 60 (tt) | 53.4 | | | |
 | largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.36 | 1.27 | 1.54 | 1.32 |
 | ring-down after a supply and input kick (dB) | -40 | -74.9 | -75.1 | -75.2 | -75.1 |
-| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.35 | | | |
+| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.29 | | | |
 | input 1 dB compression, stretch (dBm) | -15 (tt) | -17.2, missed | | | |
 
 The stability figure is the worst of the differential output above 10 GHz, the common modes of the output and the interpolator, the VGA outputs and the four bias nodes, and a 0.2 to 10 GHz band over a 20 ns window. The early envelope that proves the chain alive was 10.2, 1.4, 24.3 and 4.7 mV at tt, slow_hot, fast_cold and slow_cold, against a 1 mV floor. With the source behind a 10 pF blocking capacitor, both trim nodes sat within 0.1 nV of 0 V at every corner.
 
-The compression stretch row is missed by 2.2 dB at the (31, 31) state, where the chain has about 26 dB of gain at tt. Which stage compresses first was not examined. The VGA block's phase spread over codes 1 to 31 is 2.5 to 3.4 degrees over the corners, against its 2 degree block target; calibration uses the measured vector of every code, so the binding rows do not depend on it.
+The compression stretch row is missed by 2.2 dB at the (31, 31) state, where the chain has about 19 dB of gain at tt. Which stage compresses first was not examined. The VGA block's phase spread over codes 1 to 31 is 2.5 to 3.4 degrees over the corners, against its 2 degree block target. Calibration uses the measured vector of every code, so the binding rows do not depend on it.
 
 ## Open items
 
 The pending list in signoff/pending holds each part that is not built yet: the phase, gain and noise model and its agreement row, the decoder with its Icarus bench, reset test and OpenROAD flow, the drawn vga_pair and interp, and the faults that come with those parts. Until the decoder exists, the table's serial order is fixed by the packer in the gibrot package (row 0 first, each row i_neg, q_neg, i_code and q_code most significant bit first, then vi and vq), and the decoder must unpack that order.
 
-The varactor trim at fast_cold spans about 4.9 degrees either way, against about 5.8 degrees at tt. Calibration at tt settled at vi=6, vq=7, near the top of the range, because the rest of the chain adds its own I/Q skew, so a part with a large mismatch skew could run out of trim. The hybrid's target should be moved to centre the whole chain's skew.
+The varactor trim at fast_cold spans about 4.9 degrees either way, against about 5.8 degrees at tt. The nominal part calibrates near mid code (vi=3, vq=3 at tt), but mismatch moves the whole chain's I/Q skew by several degrees: the eight samples at tt needed up to six of the seven steps between the banks (vi=0, vq=6). All eight still met their rows, so the trim range is adequate but has little to spare.
