@@ -31,13 +31,13 @@ After the retune, gain at fast_cold was 44 dB, and at -15 dBm input the interpol
 
 ## Shifter bench too slow for the CI budget
 Each AC run of the whole shifter took 1.1 s, because Newton's method from the zero start never converged and ngspice then fell back to gmin stepping. The mismatch rows run eight samples at every corner, so the shifter bench runs 36 times. The session now sets noopiter and goes straight to gmin stepping, which gives the same solution in 0.3 s.
-100 ohm gave 1.65 V. 66 ohm (rppd, 6 um by 1.25 um) gives 1.53 V at fast_cold, at a cost of about 15 dB of gain at every corner, which the chain had to spare, and 0.3 dB of noise figure. A 10 ohm emitter degeneration in the interpolator pair with 100 ohm of damping reached 1.59 V, with less margin and a bias change, so it was not kept.
+100 ohm gave 1.65 V. 66 ohm (rppd, 6 um by 1.25 um) gives 1.53 V at fast_cold, at a cost of 15 to 22 dB of gain depending on the corner, which the chain had to spare, and 0.3 dB of noise figure. A 10 ohm emitter degeneration in the interpolator pair with 100 ohm of damping reached 1.59 V, with less margin and a bias change, so it was not kept.
 
 ## Hybrid detuned by the larger buffer
 The hybrid was sized against the Nx=4 buffer. With the Nx=6 buffer its I minus Q phase fell to 87.9 degrees at tt and 85.2 degrees at fast_cold, and the calibration at fast_cold ran out of trim (vi=0, vq=7). The input coupling cap went from 19 fF to 22 fF and the two port shunts to 16 fF, which brought the hybrid to 90.3 degrees at tt and 87.7 degrees at fast_cold, and the fast_cold calibration now settles at vi=2, vq=6. The trim range at fast_cold stays at about 4.9 degrees either way, set by the varactor bank against the buffer load there.
 
 ## Dead-chain floor after the damping
-The output damping lowered the Q of the output tank, so the response to the 2 ps edge had mostly decayed by 0.1 ns. With a 0.1 V edge the early envelope was 4.5 mV at fast_cold and 0.7 mV at slow_hot even with 0.4 V, under the 1 mV floor. The edge at rfin is now 1 V of EMF, which gives 1.5 mV at slow_hot. The floor itself is unchanged.
+The output damping lowered the Q of the output tank, so the response to the 2 ps edge had mostly decayed by 0.1 ns. With a 0.1 V edge the early envelope was 4.5 mV at fast_cold, and at slow_hot it was 0.7 mV even with a 0.4 V edge, under the 1 mV floor. The edge at rfin is now 1 V of EMF, which gives 1.4 mV at slow_hot. The floor itself is unchanged.
 
 ## Varactor pair chosen at the edge of its range
 The first calibration took the first pair with the least quadrature skew, so at tt it settled at vi=6, vq=7 although the banks only needed one step between them. Many pairs with the same code difference give nearly the same skew. Among the pairs within 0.25 degrees of the best, calibration now takes the one nearest mid code, which leaves trim on both banks for temperature.
