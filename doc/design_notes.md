@@ -1,6 +1,6 @@
 # Design notes
 
-Each entry is a failure met while the design was built, with its cause and the fix that went in.
+Each entry is a failure met while the design was built, with its cause and the fix that went in. The figures here come from `signoff sim` runs of one bench at one corner, or from short ngspice sessions on the same netlists, made on the schematic while the design was built. The README's results come from the CI run.
 
 ## Bias feeds starve the stages
 A base feed of a few kohm from the bias line dropped 14 mV or more with the buffer's base current (beta is about 650 at tt and 200 at slow_hot), which costs about 40% of the current. The feeds in buffer and vga_pair are 270 ohm of rppd, and each replica in the bias block sits behind a scaled base resistor that makes up for the stages' base current and feed drop, so the compensation follows beta over the corners. If a feed value changes, the replica resistor in the bias block must change with it.
