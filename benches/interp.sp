@@ -24,7 +24,8 @@ xvga_q drive_q 0 qp vb_int qn xfmr_ct2 lp=100p ls=100p k=0.7 kh=0.5
 * interpolator
 xdut ip in qp qn outp outn sia sib sqa sqb vb_int vdd 0 interp
 
-* output transformer into the mixer transconductor
+* output transformer into the mixer transconductor, damped as at the top level
+xdamp outp outn 0 rppd w=6u l=1.25u
 vcore_meter vdd out_ct 0
 xout outp out_ct outn mix_p vcm mix_n xfmr_ct lp=200p ls=200p k=0.7 kh=0.5
 xmix mix_p mix_n vcm vcc 0 mixer_gm

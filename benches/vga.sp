@@ -51,8 +51,8 @@ bdq2 dq2 0 i=100u*(temper+273.15)/300.15
 bdq3 dq3 0 i=100u*(temper+273.15)/300.15
 bdq4 dq4 0 i=100u*(temper+273.15)/300.15
 
-* load outi with the VGA transformer and interpolator pair
-xtransformer outi primary pair_p centre pair_n xfmr_ct2 lp=100p ls=150p k=0.7 kh=0.5
+* load outi with the top level's VGA transformer and the interpolator pair
+xtransformer outi primary pair_p centre pair_n xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
 xpair_p collector_p pair_p 0 0 npn13G2 Nx=2
 xpair_n collector_n pair_n 0 0 npn13G2 Nx=2
 rcollector_p vdd collector_p 100

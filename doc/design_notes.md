@@ -41,3 +41,6 @@ The output damping lowered the Q of the output tank, so the response to the 2 ps
 
 ## Varactor pair chosen at the edge of its range
 The first calibration took the first pair with the least quadrature skew, so at tt it settled at vi=6, vq=7 although the banks only needed one step between them. Many pairs with the same code difference give nearly the same skew. Among the pairs within 0.25 degrees of the best, calibration now takes the one nearest mid code, which leaves trim on both banks for temperature.
+
+## VGA and buffer block benches loaded by a stale transformer
+The VGA and buffer block benches still loaded the VGA output with the first transformer values (100 pH primary, 150 pH secondary) after the top level moved to 30 pH and 100 pH, and the interpolator bench had no output damping. Their figures therefore described a circuit that is not the design, and the VGA phase spread read 2.9 degrees at tt. With the top level's transformer the spread is 10.6 degrees at tt. Each code moves the collector capacitance at outi by about 0.25 fF, and the lower-inductance tank turns that into more phase. The benches now load each block as the top level does. Calibration uses the measured vector of every code, so the binding rows were not affected, but the spread stays over the 2 degree block target and is on the pending list.
