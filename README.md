@@ -59,7 +59,7 @@ Both need `signoff`, the project's sign-off command, on the PATH, with ngspice 4
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c20a631 (2026-12-19), on the schematic netlists with estimated wire loads. No block is drawn or extracted yet, and no figure comes from a model. The run took 702 s of wall time on 8 cores, and `signoff run` ended SIGNOFF OPEN: every row that has a bench was met, and the six rows that wait for the model, the decoder and its flow are on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 819ed87 (2026-12-19), on the schematic netlists with estimated wire loads. No block is drawn or extracted yet, and no figure comes from a model. The run took 566 s of wall time on 8 cores, and `signoff run` ended SIGNOFF OPEN: every row that has a bench was met, and the six rows that wait for the model, the decoder and its flow are on the pending list.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
@@ -80,7 +80,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit c2
 
 The stability figure is the worst of the differential output above 10 GHz, the common modes of the output and the interpolator, the VGA outputs and the four bias nodes, and a 0.2 to 10 GHz band over a 20 ns window. The early envelope that proves the chain alive was 10.2, 1.4, 24.3 and 4.7 mV at tt, slow_hot, fast_cold and slow_cold, against a 1 mV floor. With the source behind a 10 pF blocking capacitor, both trim nodes sat within 0.1 nV of 0 V at every corner.
 
-The compression stretch row is missed by 2.2 dB at the (31, 31) state, where the chain has about 19 dB of gain at tt. Which stage compresses first was not examined. The VGA block's phase spread over codes 1 to 31 is 2.5 to 3.4 degrees over the corners, against its 2 degree block target. Calibration uses the measured vector of every code, so the binding rows do not depend on it.
+The compression stretch row is missed by 2.2 dB at the (31, 31) state, where the chain has about 19 dB of gain at tt. Which stage compresses first was not examined. The VGA block's phase spread over codes 1 to 31, with the block loaded by the top level's VGA transformer, is 4.8 to 17.2 degrees over the corners (17.2 at slow_hot), against its 2 degree block target. Calibration uses the measured vector of every code, so the binding rows do not depend on it, but a model that assumes a flat VGA phase would not hold.
 
 ## Open items
 
