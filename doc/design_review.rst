@@ -78,7 +78,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - A 66 ohm differential rppd across the output transformer primary.
      - swing.vce_max_v and swing.vce_interp_v at every corner
    * - D2
-     - The mismatch rows carry no corner list, so their eight samples run at every corner and the shifter bench runs 36 times in one sign-off. At 1.1 s an analysis, that alone was about 200 core-minutes.
+     - The shifter bench runs 12 times in one sign-off, at the four corners and for the eight mismatch samples at tt. At 1.1 s an analysis and about 320 analyses a run, that alone was about 70 core-minutes.
      - would break the CI budget
      - The shifter session skips Newton's first attempt from the zero start (noopiter), which never converged here, and goes straight to gmin stepping: 0.3 s an analysis for the same solution.
      - the CI wall time in the README's results

@@ -101,6 +101,24 @@ def neighbours(row):
     return found
 
 
+def step_cannot_help(output, predicted_step, target, margin=1.25):
+    """True where a code step provably cannot bring output nearer its target.
+
+    With the present error e = |output - target|, a step that moves the output
+    by d lands at least |d| - e from the target, so it cannot beat e when
+    |d| >= 2e. The step is predicted from the code sweeps by superposition,
+    and margin covers the part of the measured step that superposition misses.
+    """
+    error = abs(output - target)
+    return abs(predicted_step) >= 2 * margin * error
+
+
+def predicted_step(row, trial, i_vectors, q_vectors):
+    """Change of the output from row to trial, from the measured code vectors."""
+    return (i_vectors[trial.i_neg, trial.i_code] - i_vectors[row.i_neg, row.i_code]
+            + q_vectors[trial.q_neg, trial.q_code] - q_vectors[row.q_neg, row.q_code])
+
+
 def fit_circle(outputs):
     """Common phase and radius of measured states."""
     outputs = measure._finite("outputs", outputs, table.STATES)
@@ -147,14 +165,22 @@ def calibrate(shifter, log=print):
     outputs = np.array([shifter(row, vi, vq) for row in chosen])
     runs += table.STATES
     theta, radius = fit_circle(outputs)
+    skipped = 0
     for state, row in enumerate(chosen):
         target = radius * np.exp(1j * np.radians(theta + TARGETS_DEG[state]))
         best_error = abs(outputs[state] / target - 1)
         for trial in neighbours(row):
+
+            # skip steps too large to lower a state already near its target
+            step = predicted_step(chosen[state], trial, i_vectors, q_vectors)
+            if step_cannot_help(outputs[state], step, target):
+                skipped += 1
+                continue
+
             output = shifter(trial, vi, vq)
             runs += 1
             error = abs(output / target - 1)
             if error < best_error:
                 chosen[state], outputs[state], best_error = trial, output, error
-    log(f"touch-up done, {runs + 1} runs in all")
+    log(f"touch-up done, {skipped} steps skipped, {runs + 1} runs in all")
     return table.Table(tuple(chosen), vi, vq), outputs

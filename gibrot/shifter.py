@@ -172,6 +172,7 @@ def main():
         bench.condition(vdd, vddd, temp)
         figures, _ = evaluate(bench, calibrated, log)
         log(f"{bench.runs} analyses")
+        figures["analyses"] = bench.runs
     except (SpiceError, measure.MeasureError, calibrate.CalibrationError) as error:
         raise SystemExit(f"shifter bench: {error}")
     for name, value in figures.items():

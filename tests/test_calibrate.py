@@ -93,3 +93,36 @@ def test_varactor_choice_prefers_mid_code_among_equals():
     q_phase = [120 - 2 * step - step * (code - 4) for code in range(8)]
     vi, vq, skew = calibrate.choose_varactors(i_phase, q_phase)
     assert abs(skew) < 1e-9 and vi - vq == 2 and abs(vi - 4) + abs(vq - 4) == 2
+
+
+def test_step_that_cannot_help_is_skipped():
+    target = 1.0 + 0j
+    # an error of 0.01 cannot be beaten by a step of 0.032 in any direction
+    assert calibrate.step_cannot_help(1.01 + 0j, -0.032 + 0j, target)
+    assert calibrate.step_cannot_help(1.0 + 0.01j, 0.032j, target)
+    # a large error can be, so the step is tried
+    assert not calibrate.step_cannot_help(1.03 + 0j, -0.032 + 0j, target)
+    # and a step smaller than twice the error, in either order of size
+    assert not calibrate.step_cannot_help(1.02 + 0j, 0.03 + 0j, target)
+    assert calibrate.step_cannot_help(1.005 + 0j, 0.03 + 0j, target)
+
+
+def test_predicted_step_follows_the_code_vectors():
+    i_vectors = np.zeros((2, 32), complex)
+    q_vectors = np.zeros((2, 32), complex)
+    i_vectors[0, :] = np.arange(32)
+    q_vectors[1, :] = -1j * np.arange(32)
+    step = calibrate.predicted_step(table.Row(10, 5, 0, 1), table.Row(11, 4, 0, 1), i_vectors, q_vectors)
+    assert step == pytest.approx(1 + 1j)
+    step = calibrate.predicted_step(table.Row(11, 4, 0, 1), table.Row(10, 5, 0, 1), i_vectors, q_vectors)
+    assert step == pytest.approx(-1 - 1j)
+
+
+def test_touch_up_still_improves_and_costs_fewer_runs():
+    shifter = SyntheticShifter(skew_deg=6.0, trim_deg=1.2, ripple=3.0)
+    calibrated, outputs = calibrate.calibrate(shifter, log=lambda text: None)
+    final = np.array([shifter(row, calibrated.vi, calibrated.vq) for row in calibrated.rows])
+    assert np.allclose(final, outputs)
+    assert measure.phase_rms_deg(final, calibrate.TARGETS_DEG) < 0.6
+    # the varactors, code sweeps and confirmation take 161 runs, and most steps are skipped
+    assert shifter.runs - 16 <= 161 + 64

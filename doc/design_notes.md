@@ -27,11 +27,10 @@ A vector made in one analysis is gone after `destroy all` or `reset`, so the log
 With the VGA transformers at their first values (100 pH primary, 150 pH secondary), the noise figure of the highest-gain calibrated state was 19.6 dB at slow_hot against the specification's 16 dB. A per-device breakdown of the .noise run showed the interpolator pair devices at 62% of the output noise: the gain ahead of them was too low once the HBTs slowed down hot. The VGA transformers were retuned to a 30 pH primary and a 100 pH secondary, which moves their resonance onto 80 GHz with the VGA output capacitance and steps the voltage up into the interpolator. The figure fell to 16.1 dB. The buffers then held 42% of the noise, so their gain device went from Nx=4 at 3 mA to Nx=6 at 4.5 mA at the same current density, with its diode supply and the bias block's replica resistor scaled to match. That took about 0.9 dB more off at the (31, 0) state.
 
 ## Interpolator swing over the breakdown limit at fast_cold
-After the retune, gain at fast_cold was 44 dB, and at -15 dBm input the interpolator quad reached 2.08 V collector-emitter at vdd 1.98 V. The pair has no degeneration, so its current is not bounded by its bias and the output tank's high impedance sets the swing. A differential rppd across the output transformer primary lowers that impedance. 200 ohm brought the peak to 1.77 V, which was still over the 1.6 V limit.
+After the retune, gain at fast_cold was 44 dB, and at -15 dBm input the interpolator quad reached 2.08 V collector-emitter at vdd 1.98 V. The pair has no degeneration, so its current is not bounded by its bias and the output tank's high impedance sets the swing. A differential rppd across the output transformer primary lowers that impedance. 200 ohm brought the peak to 1.77 V, which was still over the 1.6 V limit. 100 ohm gave 1.65 V. 66 ohm (rppd, 6 um by 1.25 um) gives 1.53 V at fast_cold, at a cost of 15 to 22 dB of gain depending on the corner, which the chain had to spare, and 0.3 dB of noise figure. A 10 ohm emitter degeneration in the interpolator pair with 100 ohm of damping reached 1.59 V, with less margin and a bias change, so it was not kept.
 
 ## Shifter bench too slow for the CI budget
-Each AC run of the whole shifter took 1.1 s, because Newton's method from the zero start never converged and ngspice then fell back to gmin stepping. The mismatch rows run eight samples at every corner, so the shifter bench runs 36 times. The session now sets noopiter and goes straight to gmin stepping, which gives the same solution in 0.3 s.
-100 ohm gave 1.65 V. 66 ohm (rppd, 6 um by 1.25 um) gives 1.53 V at fast_cold, at a cost of 15 to 22 dB of gain depending on the corner, which the chain had to spare, and 0.3 dB of noise figure. A 10 ohm emitter degeneration in the interpolator pair with 100 ohm of damping reached 1.59 V, with less margin and a bias change, so it was not kept.
+Each AC run of the whole shifter took 1.1 s, because Newton's method from the zero start never converged and ngspice then fell back to gmin stepping. The shifter bench runs 12 times in one sign-off (four corners, and eight mismatch samples at tt), about 320 analyses each. The session now sets noopiter and goes straight to gmin stepping, which gives the same solution in 0.3 s.
 
 ## Hybrid detuned by the larger buffer
 The hybrid was sized against the Nx=4 buffer. With the Nx=6 buffer its I minus Q phase fell to 87.9 degrees at tt and 85.2 degrees at fast_cold, and the calibration at fast_cold ran out of trim (vi=0, vq=7). The input coupling cap went from 19 fF to 22 fF and the two port shunts to 16 fF, which brought the hybrid to 90.3 degrees at tt and 87.7 degrees at fast_cold, and the fast_cold calibration now settles at vi=2, vq=6. The trim range at fast_cold stays at about 4.9 degrees either way, set by the varactor bank against the buffer load there.
