@@ -2,8 +2,11 @@
 
 PYTHON ?= python3
 CONFIG = signoff/gibrot.toml
+CROSSED = corners/crossed.toml
+CROSSED_CORNERS = slow_cold_high fast_hot_low rc_slow_hbt_fast rc_fast_hbt_slow
+BLOCK_BENCHES = hybrid buffer vga interp bias bitdrv
 
-.PHONY: typical test decks check-decks pytest signoff packages
+.PHONY: typical test decks check-decks pytest signoff packages crossed
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:
@@ -30,3 +33,15 @@ pytest:
 
 signoff:
 	signoff run $(CONFIG)
+
+# Block benches at the crossed corners, one bench and one corner at a time.
+# CI runs only the configurations in signoff/, so these stay out of it.
+crossed: packages
+	@failed=""; \
+	for corner in $(CROSSED_CORNERS); do \
+		for bench in $(BLOCK_BENCHES); do \
+			echo "crossed: $$bench at $$corner"; \
+			signoff sim $(CROSSED) $$bench --corner $$corner || failed="$$failed $$bench/$$corner"; \
+		done; \
+	done; \
+	if [ -n "$$failed" ]; then echo "crossed: failed runs:$$failed"; exit 1; fi

@@ -4,16 +4,12 @@
 vsupply vdd 0 {vdd}
 vsense_buffer vdd buffer_supply 0
 
-* build the bias references, one diode each at its PTAT current
-bref_buffer vdd ref_buffer i=0.75m*(temper+273.15)/300.15
-xref_buffer ref_buffer ref_buffer 0 0 npn13G2 Nx=1
-ebias_buffer vb_buffer 0 ref_buffer 0 1
-bref_vga vdd ref_vga i=0.145m*(temper+273.15)/300.15
-xref_vga ref_vga ref_vga 0 0 npn13G2 Nx=1
-ebias_vga vb_vga 0 ref_vga 0 1
-bref_pair vdd ref_pair i=1.0m*(temper+273.15)/300.15
-xref_pair ref_pair ref_pair 0 0 npn13G2 Nx=1
-ebias_pair centre 0 ref_pair 0 1
+* feed the logic supply and the reference
+vlogic vddd 0 {vddd}
+ireference vdd iref dc 100u
+
+* bias the stages from the bias block
+xbias iref vdd 0 vb_buffer vb_vga vb_int ntail bias
 
 * drive the buffer from 50 ohm into one VGA
 vsource source 0 dc 0 ac 1
@@ -23,20 +19,20 @@ vprobe_in in in_pin 0
 rq_source inq 0 50
 xvga out inq outi vdd vdd vdd si0 si1 si2 si3 si4 sq0 sq1 sq2 sq3 sq4 di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 vb_vga vdd 0 vga_pair
 
-* set both VGAs to full code
-bdi0 di0 0 i=100u*(temper+273.15)/300.15
-bdi1 di1 0 i=100u*(temper+273.15)/300.15
-bdi2 di2 0 i=100u*(temper+273.15)/300.15
-bdi3 di3 0 i=100u*(temper+273.15)/300.15
-bdi4 di4 0 i=100u*(temper+273.15)/300.15
-bdq0 dq0 0 i=100u*(temper+273.15)/300.15
-bdq1 dq1 0 i=100u*(temper+273.15)/300.15
-bdq2 dq2 0 i=100u*(temper+273.15)/300.15
-bdq3 dq3 0 i=100u*(temper+273.15)/300.15
-bdq4 dq4 0 i=100u*(temper+273.15)/300.15
+* set both VGAs to full code through their bit drivers
+xbit_i0 vddd vddd ntail si0 di0 0 bitdrv
+xbit_i1 vddd vddd ntail si1 di1 0 bitdrv
+xbit_i2 vddd vddd ntail si2 di2 0 bitdrv
+xbit_i3 vddd vddd ntail si3 di3 0 bitdrv
+xbit_i4 vddd vddd ntail si4 di4 0 bitdrv
+xbit_q0 vddd vddd ntail sq0 dq0 0 bitdrv
+xbit_q1 vddd vddd ntail sq1 dq1 0 bitdrv
+xbit_q2 vddd vddd ntail sq2 dq2 0 bitdrv
+xbit_q3 vddd vddd ntail sq3 dq3 0 bitdrv
+xbit_q4 vddd vddd ntail sq4 dq4 0 bitdrv
 
 * load outi with the top level's VGA transformer and the interpolator pair
-xtransformer outi vdd pair_p centre pair_n xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
+xtransformer outi vdd pair_p vb_int pair_n xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
 xpair_p collector_p pair_p 0 0 npn13G2 Nx=2
 xpair_n collector_n pair_n 0 0 npn13G2 Nx=2
 rcollector_p vdd collector_p 100

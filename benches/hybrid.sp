@@ -1,15 +1,12 @@
 Hybrid testbench
 
-* Supply and bias references
-* Each reference is a diode at its PTAT contract current, buffered, so that
-* the buffer and VGA bases get about 0.86 V and 0.80 V at 27 C.
+* Supplies and reference
 vsupply vdd 0 dc {vdd}
-breference_buffer vdd reference_buffer i = 0.75m*(temper+273.15)/300.15
-xreference_buffer reference_buffer reference_buffer 0 0 npn13G2 Nx=1
-ebias_buffer vb_buffer 0 reference_buffer 0 1
-breference_vga vdd reference_vga i = 0.145m*(temper+273.15)/300.15
-xreference_vga reference_vga reference_vga 0 0 npn13G2 Nx=1
-ebias_vga vb_vga 0 reference_vga 0 1
+vlogic vddd 0 dc {vddd}
+ireference vdd iref dc 100u
+
+* Bias block
+xbias iref vdd 0 vb_buffer vb_vga vb_int ntail bias
 
 * Source
 * The source EMF is 1 V, so half of it is the incident wave into 50 ohm.
@@ -34,17 +31,17 @@ xbuffer_q outq buffer_q vdd vb_buffer 0 buffer
 xvga buffer_i buffer_q vdd vdd vdd vdd si0 si1 si2 si3 si4 sq0 sq1 sq2 sq3 sq4
 + di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 vb_vga vdd 0 vga_pair
 
-* Set both VGAs to full code
-bdi0 di0 0 i = 100u*(temper+273.15)/300.15
-bdi1 di1 0 i = 100u*(temper+273.15)/300.15
-bdi2 di2 0 i = 100u*(temper+273.15)/300.15
-bdi3 di3 0 i = 100u*(temper+273.15)/300.15
-bdi4 di4 0 i = 100u*(temper+273.15)/300.15
-bdq0 dq0 0 i = 100u*(temper+273.15)/300.15
-bdq1 dq1 0 i = 100u*(temper+273.15)/300.15
-bdq2 dq2 0 i = 100u*(temper+273.15)/300.15
-bdq3 dq3 0 i = 100u*(temper+273.15)/300.15
-bdq4 dq4 0 i = 100u*(temper+273.15)/300.15
+* Set both VGAs to full code through their bit drivers
+xbit_i0 vddd vddd ntail si0 di0 0 bitdrv
+xbit_i1 vddd vddd ntail si1 di1 0 bitdrv
+xbit_i2 vddd vddd ntail si2 di2 0 bitdrv
+xbit_i3 vddd vddd ntail si3 di3 0 bitdrv
+xbit_i4 vddd vddd ntail si4 di4 0 bitdrv
+xbit_q0 vddd vddd ntail sq0 dq0 0 bitdrv
+xbit_q1 vddd vddd ntail sq1 dq1 0 bitdrv
+xbit_q2 vddd vddd ntail sq2 dq2 0 bitdrv
+xbit_q3 vddd vddd ntail sq3 dq3 0 bitdrv
+xbit_q4 vddd vddd ntail sq4 dq4 0 bitdrv
 
 .control
 set num_threads=1

@@ -207,6 +207,32 @@ def power_deck():
     return lines
 
 
+SIGN_CASES = (("i", table.Row(31, 0, 0, 0), table.Row(31, 0, 1, 0)),
+              ("q", table.Row(0, 31, 0, 0), table.Row(0, 31, 0, 1)))
+
+
+def interp_deck():
+    lines = preamble("Gibrot interpolator sign bench", "dc 0 ac 1")
+
+    # Results live in the constant plot, made before the first analysis, so
+    # that they outlive each analysis's vectors.
+    lines += ["", ".control", "let sign_error_deg = 0", "let plain_deg = vector(2)", "let errors = vector(2)",
+              "let gains = vector(2)", "op", "let vlogic_level = v(vddd)", 'set vlogic = "$&vlogic_level"']
+    for index, (half, plain, inverted) in enumerate(SIGN_CASES):
+        lines += ["", f"* {half.upper()} half alone, select low then high"] + set_state(plain, 4, 4)
+        lines += ["ac lin 1 80e9 80e9", f"let plain_deg[{index}] = 180 / pi * ph(v(outp) - v(outn))",
+                  f"let gains[{index}] = db(mag(v(outp) - v(outn)) / 0.5)", "destroy all"]
+        lines += set_state(inverted, 4, 4)
+        lines += ["ac lin 1 80e9 80e9",
+                  f"let turn = 180 / pi * ph(v(outp) - v(outn)) - plain_deg[{index}]",
+                  "let turn = turn - 360 * floor((turn + 180) / 360)",
+                  f"let errors[{index}] = 180 - abs(turn)",
+                  f"let error = errors[{index}]", f"let gain = gains[{index}]",
+                  f'echo "sign_error_{half}_deg = $&error"', f'echo "gain_{half}_db = $&gain"', "destroy all"]
+    lines += ["", "let sign_error_deg = vecmax(errors)", 'echo "sign_error_deg = $&sign_error_deg"', ".endc", ".end"]
+    return lines
+
+
 def write(name, lines):
     path = os.path.join(ROOT, "benches", name)
     with open(path, "w") as deck:
@@ -220,6 +246,7 @@ def main():
     write("compression.sp", compression_deck())
     write("swing.sp", swing_deck())
     write("power.sp", power_deck())
+    write("interp.sp", interp_deck())
 
 
 if __name__ == "__main__":
