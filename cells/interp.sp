@@ -27,20 +27,17 @@ xpull_sib vdd sib gnd rppd w=1u l=13.35u
 xpull_sqa vdd sqa gnd rppd w=1u l=13.35u
 xpull_sqb vdd sqb gnd rppd w=1u l=13.35u
 
-* quad base bypass
-xbypass_sia sia gnd cap_cmim w=16u l=16u   $ 0.38 pF, 5 ohm at 80 GHz, 1.3 ns with the pull-up
-xbypass_sib sib gnd cap_cmim w=16u l=16u
-xbypass_sqa sqa gnd cap_cmim w=16u l=16u
-xbypass_sqb sqb gnd cap_cmim w=16u l=16u
+* quad base bypass, one cap over each device of a side
+xbypass_sia_p sia gnd cap_cmim w=11.3u l=11.3u   $ 190 fF over each device, 5 ohm a side at 80 GHz
+xbypass_sia_n sia gnd cap_cmim w=11.3u l=11.3u
+xbypass_sib_p sib gnd cap_cmim w=11.3u l=11.3u
+xbypass_sib_n sib gnd cap_cmim w=11.3u l=11.3u
+xbypass_sqa_p sqa gnd cap_cmim w=11.3u l=11.3u
+xbypass_sqa_n sqa gnd cap_cmim w=11.3u l=11.3u
+xbypass_sqb_p sqb gnd cap_cmim w=11.3u l=11.3u
+xbypass_sqb_n sqb gnd cap_cmim w=11.3u l=11.3u
 
 * centre-tap decoupling
 xdecap_vb vb gnd cap_cmim w=36u l=36u   $ 1.9 pF, 1 ohm at 80 GHz
 
-* wire loads
-cw_outp outp gnd 4f
-cw_outn outn gnd 4f
-cw_i_col_p i_col_p gnd 2f
-cw_i_col_n i_col_n gnd 2f
-cw_q_col_p q_col_p gnd 2f
-cw_q_col_n q_col_n gnd 2f
 .ends interp
