@@ -2,23 +2,35 @@
 
 PYTHON ?= python3
 CONFIG = signoff/gibrot.toml
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN = vga_pair interp
 CROSSED = corners/crossed.toml
 CROSSED_CORNERS = slow_cold_high fast_hot_low rc_slow_hbt_fast rc_fast_hbt_slow
 BLOCK_BENCHES = hybrid buffer vga interp bias bitdrv
 
-.PHONY: typical test decks check-decks pytest signoff packages crossed
+.PHONY: typical test decks check-decks pytest signoff packages crossed layout
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
+# Draw the core: build/layout/CELL.gds from layout/CELL.tcl
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl layout/pcell.py layout/extblock.py
+	mkdir -p build/layout
+	rm -f $@
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@
+
 # Calibrate and evaluate the sixteen states at 80 GHz, typical corner
-typical: packages
+typical: packages layout
 	signoff sim $(CONFIG) shifter --corner tt --samples 0
 
 # Generated decks, known-answer tests, then the whole sign-off
 test: packages
-	$(MAKE) check-decks pytest signoff
+	$(MAKE) layout check-decks pytest signoff
 
 # Rewrite the generated bench decks
 decks:
@@ -31,8 +43,14 @@ check-decks: decks
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# Every configuration in signoff/, each whole
+signoff: layout
+	@failed=""; \
+	for config in $(CONFIGS); do \
+		echo "signoff: $$config"; \
+		signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 # Block benches at the crossed corners, one bench and one corner at a time.
 # CI runs only the configurations in signoff/, so these stay out of it.

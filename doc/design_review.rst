@@ -56,7 +56,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - VGA slices of different Nx are not phase-identical, because npn13G2 junction and substrate terms do not scale with Nx.
      - minor for calibration, wrong for a binary-weight model
      - Identical Nx=1 unit slices drawn as separate instances, and calibration that uses the measured vector of every code.
-     - vga.vga_phase_spread_deg, model_agreement when the model exists
+     - vga.phase_spread_deg, model_agreement when the model exists
    * - C1
      - The serial table's field order was open. A calibration that packs vi before vq and a decoder that unpacks vq before vi swap a part's varactor codes, and a function bench at mid code cannot see it. With 16 degrees of trim over 14 steps, a part calibrated to vi=6, vq=1 would run about 4 degrees rms off.
      - would block phase_rms_80g once the decoder exists
@@ -82,3 +82,88 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - would break the CI budget
      - The shifter session skips Newton's first attempt from the zero start (noopiter), which never converged here, and goes straight to gmin stepping: 0.3 s an analysis for the same solution.
      - the CI wall time in the README's results
+
+Review of the first landing
+---------------------------
+
+The first landing was read again before the core was drawn. Each finding below was confirmed on the project's files or by a run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - The VGA, buffer and hybrid block benches biased their blocks from behavioural sources and emulated the bit drivers with current sources, so an ideal source stood in for two of the IP's blocks. The stand-in bias ran each VGA unit at about 139 uA against the 147 uA that the bias block gives.
+     - block figures describe another circuit
+     - The three benches take their bias from the bias cell and drive every steering base through a bitdrv cell.
+     - the vga, buffer and hybrid benches at every corner, and the VGA pair's own configuration
+   * - E2
+     - The README called the VGA's phase nearly flat over its codes while the block bench read 4.8 to 17.2 degrees.
+     - misleads a user and the model
+     - The vga bench fits every code's 80 GHz vector with an on-unit vector, an off-unit leak and a tank factor 1/(1 + j k code). At tt the tank term carries about 8 of the 10.5 degrees and the fit leaves 0.5 degrees, against 4.0 degrees for the form without the tank factor. The README now says what was measured.
+     - vga.fit_residual_deg and vga.fit_residual_plain_deg beside vga.phase_spread_deg at every corner, known-answer tests of the fit
+   * - E3
+     - Noise figure (15.1 dB at slow_hot against 16) and the largest VCE (1.54 V at fast_cold against 1.6) had little margin left for extraction. Both follow from the chain's gain spanning 12.8 dB over the corners.
+     - may block noise_figure or vce_max on the extracted core
+     - Both rows are rerun on the extracted core, and the README prints the schematic and extracted figures side by side.
+     - shifter.nf_db and swing.vce_max_v on the extracted core at every corner
+   * - E4
+     - The review table said that the shifter bench ran 36 times in one sign-off. It runs 12 times.
+     - wrong record
+     - D2 corrected.
+     - this table
+   * - E5
+     - The VGA pair held 74 pF of bypass in 124 MIM caps (50,700 um2). Four elements would need about 241,000 um2 of MIM against the kit's recommended 174,800 um2 for a whole chip (MIM.gR).
+     - blocks the four-element array
+     - The bypass is stacked over each unit at 137 fF a base, so the pair needs about 11,200 um2 and four elements about 83,000 um2.
+     - the drawn vga_pair's area, the floor plan in the layout notes
+   * - E6
+     - The README's two commands assumed the Python packages were installed, but a fresh machine has numpy alone.
+     - a new user's first command fails
+     - make typical and make test install the pinned packages first.
+     - .ci/run, which calls make test on a clean clone
+
+Review of the floor plan
+------------------------
+
+The floor plan of the drawn core was read before drawing by a reviewer who had only the specification, the plan and the floor plan, with the netlists and the kit for facts. The reviewer simulated the VGA with each bypass and wire case on a bench of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - Two 9.5 um caps do not fit over a unit of three devices side by side (20.1 by 7.1 um), because each cap needs a 10.9 by 11.4 um site with its Metal5 enclosure, and Via4 must stay 0.81 um clear of the MIM. Smaller caps that fit (70 fF) raise the phase spread from 17.5 to 27 degrees and cost 0.8 dB of gain.
+     - degrades margins
+     - A unit is a column of its three devices under its two caps, on a 10.9 by 22.8 um site, and each base reaches its cap through a Metal5 tab beside it.
+     - DRC of the drawn vga_pair, vga.phase_spread_deg on the extracted block
+   * - G2
+     - The outi wire across a wide array was to be taken out of the 30 pH primary by subtraction. With the array laid out with units side by side, about 31 pH of wire leaves no primary at all, and with 17 pH the retuned tank loses about 3.3 dB.
+     - blocks gain_mean with the wide array
+     - Units stacked as columns, outi collected by wide row lines into a TopMetal2 spine along the array's outer edge and fed at its middle, and the wire modelled as a coil between the block and the primary at the top level, where the primary is retuned around it.
+     - the RF net table in the layout notes, shifter.gain_mean_db on the extracted core
+   * - G3
+     - One 380 fF quad-base cap over one end of the quad row reaches the far device through about 25 pH, which resonates with it at 52 GHz and is inductive at 80 GHz in the base of a conducting common-base device.
+     - degrades stability and quadrant balance
+     - Two 190 fF caps on each quad base, one over each of its devices.
+     - interp.sign_error_deg on the extracted block, stability.ring_db
+   * - G4
+     - Capacitance-only extraction sees no wire inductance, so the extracted rows would pass with no spine, stub or return inductance at all.
+     - rows could pass falsely
+     - Every RF net is tabulated with its drawn length and inductance, and the nets that leave the blocks (outi, outq, outp, outn) carry their wire's inductance as a coil at the top level. The stubs inside the blocks stay unmodelled and are listed with their estimates.
+     - the RF net table in the layout notes
+   * - G5
+     - The floor plan's settling time of the steering bases counted 31 units on one base and one time constant. The largest base (slice 4) holds 16 units, about 2.35 pF on 3.5 kohm, which settles to 1% in about 38 ns.
+     - minor, sets the function bench's dwell once the decoder drives it
+     - Corrected in the floor plan.
+     - the layout notes

@@ -43,3 +43,39 @@ The first calibration took the first pair with the least quadrature skew, so at 
 
 ## VGA and buffer block benches loaded by a stale transformer
 The VGA and buffer block benches still loaded the VGA output with the first transformer values (100 pH primary, 150 pH secondary) after the top level moved to 30 pH and 100 pH, and the interpolator bench had no output damping. Their figures therefore described a circuit that is not the design, and the VGA phase spread read 2.9 degrees at tt. With the top level's transformer the spread is 10.6 degrees at tt. Each code moves the collector capacitance at outi by about 0.25 fF, and the lower-inductance tank turns that into more phase. The benches now load each block as the top level does. Calibration uses the measured vector of every code, so the binding rows were not affected, but the spread stays over the 2 degree block target and is on the pending list.
+
+## Bypass too large to draw beside the VGA array
+The 600 fF per steering base and unit (124 caps, 50,700 um2 for the pair) could only sit beside the array, 50 to 90 um from the bases, where the stub inductance would make the bypass inductive at 80 GHz. The bypass now sits over each unit in MIM, 137 fF a base, which is what two caps over one unit's site allow. On the schematic, with `signoff sim` of the shifter bench at one corner each, the smaller caps moved the rows as follows.
+
+| figure | tt, 600 fF | tt, 137 fF | slow_hot, 600 fF | slow_hot, 137 fF | fast_cold, 600 fF | fast_cold, 137 fF |
+|---|---|---|---|---|---|---|
+| phase rms at 80 GHz (deg) | 0.29 | 0.40 | | 0.71 | | 0.46 |
+| worst band phase rms (deg) | 1.32 | 1.18 | 1.54 | 1.69 | 0.86 | 0.96 |
+| mean gain (dB) | 16.1 | 15.5 | 6.3 | 5.9 | 19.1 | 18.4 |
+| noise figure (dB) | 10.7 | 10.9 | 15.1 | 15.3 | 8.8 | 8.4 |
+
+The 600 fF columns are the figures of the previous CI run. The VGA block bench's phase spread at tt grew from 10.6 to about 18 degrees, which calibration absorbs because it keeps every code's measured vector.
+
+## Block benches biased by stand-ins
+The VGA, buffer and hybrid block benches biased their blocks from behavioural sources and emulated the bit drivers with current sources. The stand-in bias did not make up for the 270 ohm feed drop and the base current, so each VGA unit ran at about 139 uA instead of the 147 uA that the bias block gives, and the VGA's full-code gain read 0.55 dB low. The benches now use the bias and bitdrv cells. Their operating point converges only through gmin stepping, so the VGA bench changes codes with alter and no reset, and takes about a minute a corner.
+
+## Crossed corners
+Each block bench ran once at four crossings of the specification's ranges, outside CI, with `make crossed` on the schematic (before the VGA bypass moved over the units): ss at -40 C and 1.98 V, ff at 125 C and 1.62 V, and tt transistors with the passives at one extreme and the HBTs at the other. The passives and HBTs of the first two follow the process, as in the project's own corners. No block stopped working.
+
+| figure (block target) | tt | ss, -40 C, 1.98 V | ff, 125 C, 1.62 V | res and cap wcs, hbt bcs | res and cap bcs, hbt wcs |
+|---|---|---|---|---|---|
+| hybrid.iq_phase_deg (87 to 93) | 90.36 | 92.59 | 87.52 | 92.48 | 87.68 |
+| hybrid.iq_amp_db (-0.5 to 0.5) | -0.01 | 0.13 | -0.24 | 0.32 | -0.32 |
+| hybrid.s11_worst_db | -20.7 | -19.9 | -19.2 | -20.8 | -19.9 |
+| buffer.buffer_vce_v (0.7 to 1.2) | 0.96 | 1.08 | 0.86 | 0.97 | 0.96 |
+| buffer.buffer_gain_db | 9.1 | 7.0 | 11.2 | 11.5 | 7.2 |
+| vga.phase_spread_deg (2) | 10.5, missed | 12.7, missed | 9.8, missed | 6.5, missed | 14.7, missed |
+| vga.nonmonotonic_steps | 0 | 0 | 0 | 0 | 0 |
+| vga.gain_db_full | 15.1 | 15.4 | 15.3 | 17.2 | 11.5 |
+| interp.sign_error_deg (5) | 0.79 | 1.02 | 0.57 | 0.46 | 1.54 |
+| interp.gain_i_db | 16.1 | 14.5 | 17.9 | 21.9 | 8.1 |
+| bias.ptat_error_pct (10) | 1.5 | 12.4, missed | 0.7 | 8.7 | 11.7, missed |
+| bitdrv.bitdrv_off_drop_v (0.3 to 0.4) | 0.353 | 0.382 | 0.331 | 0.391 | 0.316 |
+| bitdrv.bitdrv_switch_ns | 3.5 | 4.1 | 2.9 | 4.1 | 2.9 |
+
+Two blocks miss their own targets there, and both are listed as pending. The bias block's stage currents move about 12.5% between 1.62 V and 1.98 V, because the PTAT core's feed mirror and outputs see a drain and collector voltage that follows vdd, so at ss with 1.98 V they sit 12.4% above PTAT. With the passives fast and the HBTs slow the sheet-resistance cancellation of the bias core no longer holds (res at bcs alone moves the currents by -8.3% at 27 C, hbt at wcs alone by -3.2%), which gives 11.7%. The VGA phase spread misses at every crossing as at the project's corners, worst with slow HBTs and fast passives. No binding row is judged at these crossings, so each stays a recorded case of `make crossed`.
