@@ -6,6 +6,7 @@ import sys
 from gibrot import decks, measure
 
 FAST = dict(early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9), band_hz=(10e9, None))
+ALIVE = (0.0, 0.1e-9)
 SLOW = dict(early=(0.5e-9, 2.5e-9), late=(18e-9, 20e-9), band_hz=(0.2e9, 10e9), step=2e-12)
 SIDE_REFERENCE = 1e-3
 
@@ -25,7 +26,9 @@ def rings(folder, name):
     difference = waves["outp"] - waves["outn"]
     figures["early_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, FAST["early"], FAST["late"],
                                                       FAST["band_hz"])[0]
-    figures["diff"] = measure.ring_db(time, difference, decks.KICK, **FAST)
+    figures["peak_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, ALIVE, FAST["late"],
+                                                     FAST["band_hz"])[0]
+    figures["diff"] = measure.ring_db(time, difference, decks.KICK, alive=ALIVE, **FAST)
     for label, wave in side_waves(waves).items():
         figures[label] = measure.ring_db_against(time, wave, decks.KICK, SIDE_REFERENCE, **FAST)
 
@@ -48,17 +51,21 @@ def main():
         for name in ("highest", "quadrant"):
             figures = rings(folder, name)
             early = figures.pop("early_mv")
-            print(f"stability figure: {name} early envelope {early:.2f} mV", file=sys.stderr)
+            peak = figures.pop("peak_mv")
+            print(f"stability figure: {name} peak envelope {peak:.2f} mV, early envelope {early:.3f} mV", file=sys.stderr)
             worst["early_mv"] = min(worst.get("early_mv", 1e9), early)
+            worst["peak_mv"] = min(worst.get("peak_mv", 1e9), peak)
             for label, value in figures.items():
                 print(f"stability figure: {name} {label} {value:.1f} dB", file=sys.stderr)
                 worst[label] = max(worst.get(label, -1e9), value)
     except measure.MeasureError as error:
         raise SystemExit(f"stability figure: {error}")
     early = worst.pop("early_mv")
+    peak = worst.pop("peak_mv")
     side = [value for label, value in worst.items() if label != "diff" and not label.startswith("low_")]
     low = [value for label, value in worst.items() if label.startswith("low_")]
-    print(f"ring_early_mv = {early:.3f}")
+    print(f"ring_peak_mv = {peak:.3f}")
+    print(f"ring_early_mv = {early:.4f}")
     print(f"ring_diff_db = {worst['diff']:.2f}")
     print(f"ring_side_db = {max(side):.2f}")
     print(f"ring_low_db = {max(low):.2f}")

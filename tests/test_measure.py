@@ -222,3 +222,30 @@ def test_s11_worst_picks_the_worst_in_both_orders():
     matched, poor = 0.5 + 0.01, 2 / 3
     assert measure.s11_worst_db([[matched, poor]]) == pytest.approx(20 * np.log10(1 / 3), abs=1e-9)
     assert measure.s11_worst_db([[poor], [matched]]) == pytest.approx(20 * np.log10(1 / 3), abs=1e-9)
+
+
+def kicked(tail, peak=0.12, freq=80e9, stop=2.2e-9):
+    """A strongly damped kick response: a fast pulse, then a slow tail of the given size."""
+    time = np.arange(0, stop, 0.2e-12)
+    pulse = peak * np.exp(-time / 12e-12) * np.sin(2 * np.pi * freq * time)
+    slow = tail * np.exp(-time / 0.3e-9) * np.sin(2 * np.pi * 30e9 * time)
+    return time, pulse + slow
+
+
+def test_ring_alive_pulse_with_small_early_tail():
+    # the chain is alive though the early window holds well under 1 mV
+    time, wave = kicked(tail=2e-4, peak=0.02)
+    early, late = measure.window_levels(time, wave, 0.0, (0.1e-9, 0.3e-9), (1.8e-9, 2.0e-9), (10e9, None))
+    assert early < 1e-3
+    # the late window holds the tail alone, 1.8 ns into its 0.3 ns decay
+    assert late == pytest.approx(2e-4 * np.exp(-1.8 / 0.3), rel=0.1)
+    assert measure.ring_db(time, wave, 0.0) == pytest.approx(20 * np.log10(late / early), abs=1e-9)
+
+
+def test_ring_dead_pulse_raises_in_either_size_order():
+    time, wave = kicked(tail=2e-4, peak=5e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_db(time, wave, 0.0)
+    time, wave = kicked(tail=5e-4, peak=2e-4)
+    with pytest.raises(measure.MeasureError):
+        measure.ring_db(time, wave, 0.0)

@@ -79,3 +79,6 @@ Each block bench ran once at four crossings of the specification's ranges, outsi
 | bitdrv.bitdrv_switch_ns | 3.5 | 4.1 | 2.9 | 4.1 | 2.9 |
 
 Two blocks miss their own targets there, and both are listed as pending. The bias block's stage currents move about 12.5% between 1.62 V and 1.98 V, because the PTAT core's feed mirror and outputs see a drain and collector voltage that follows vdd, so at ss with 1.98 V they sit 12.4% above PTAT. With the passives fast and the HBTs slow the sheet-resistance cancellation of the bias core no longer holds (res at bcs alone moves the currents by -8.3% at 27 C, hbt at wcs alone by -3.2%), which gives 11.7%. The VGA phase spread misses at every crossing as at the project's corners, worst with slow HBTs and fast passives. No binding row is judged at these crossings, so each stays a recorded case of `make crossed`.
+
+## Live chain judged dead at slow_hot
+With the smaller VGA bypass the stability bench stopped at slow_hot: the early envelope (0.1 to 0.3 ns after the kick) was 0.59 mV against the 1 mV floor that proves the chain alive, where it had been 1.4 mV. The chain was alive: its response to the kick peaked at 115 mV within 0.05 ns. The damped output tank ends that response by about 0.1 ns, so the early window holds only its tail, about 47 dB down. The floor now applies to the peak envelope in the first 0.1 ns, where the kick's response lies, and the early and late windows of the ring figure are unchanged. A small early level only makes the ring figure stricter.
