@@ -9,7 +9,7 @@ CROSSED = corners/crossed.toml
 CROSSED_CORNERS = slow_cold_high fast_hot_low rc_slow_hbt_fast rc_fast_hbt_slow
 BLOCK_BENCHES = hybrid buffer vga interp bias bitdrv
 
-.PHONY: typical test decks check-decks pytest signoff packages crossed layout
+.PHONY: typical test decks check-decks pytest signoff packages crossed layout pictures
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:
@@ -23,6 +23,12 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl layout/pcell.py layout/extbl
 	rm -f $@
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
+
+# Pictures of the drawn blocks for the documents
+pictures: layout
+	for cell in $(DRAWN); do \
+		klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py || exit 1; \
+	done
 
 # Calibrate and evaluate the sixteen states at 80 GHz, typical corner
 typical: packages layout
