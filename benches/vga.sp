@@ -18,9 +18,19 @@ rsource_q source_q in_q 50
 xbuffer_q in_q inq vdd vb_buffer 0 buffer
 
 * load the buffers with the VGA pair
-xvga ini inq outi outq dump_i vdd si0 si1 si2 si3 si4 sq0 sq1 sq2 sq3 sq4 di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 vb_vga vdd 0 vga_pair
-vsense_dump vdd dump_i 0
+xvga ini inq outi outq dump_i dump_q si0 si1 si2 si3 si4 sq0 sq1 sq2 sq3 sq4 di0 di1 di2 di3 di4 dq0 dq1 dq2 dq3 dq4 vb_vga vdd 0 vga_pair
+vsense_dump vdd dump_i_lead 0
 vsense_out vdd primary_i 0
+
+* add the drawn wires as the top level models them
+xwire_outi outi outi_lead coil l=16p
+xwire_outq outq outq_lead coil l=16p
+xwire_dmpi dump_i dump_i_lead coil l=34p
+xwire_dmpq dump_q vdd coil l=34p
+xwire_ip pair_ip_lead pair_ip coil l=35p
+xwire_in pair_in_lead pair_in coil l=35p
+xwire_qp pair_qp_lead pair_qp coil l=35p
+xwire_qn pair_qn_lead pair_qn coil l=35p
 
 * steer the slices through the bit drivers, d high on the signal side, full code to start
 vcode_i0 ic0 0 dc {vddd}
@@ -46,8 +56,8 @@ xbit_q4 qc4 vddd ntail sq4 dq4 0 bitdrv
 
 * load each output with the top level's VGA transformer and the interpolator pair
 * The Q secondary is wound the other way, as in the shifter.
-xtransformer_i outi primary_i pair_ip vb_int pair_in xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
-xtransformer_q outq vdd pair_qn vb_int pair_qp xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
+xtransformer_i outi_lead primary_i pair_ip_lead vb_int pair_in_lead xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
+xtransformer_q outq_lead vdd pair_qn_lead vb_int pair_qp_lead xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
 xpair_ip collector_ip pair_ip 0 0 npn13G2 Nx=2
 rcollector_ip vdd collector_ip 100
 xpair_in collector_in pair_in 0 0 npn13G2 Nx=2
@@ -84,16 +94,16 @@ let vlogic_level = v(vddd)
 set vlogic = "$&vlogic_level"
 let dc[1] = i(vsense_out)
 let dc[2] = i(vsense_out) + i(vsense_dump)
-let vce[0] = v(xvga.cascode_i0)
-let vce[1] = v(xvga.cascode_i1)
-let vce[2] = v(xvga.cascode_i2)
-let vce[3] = v(xvga.cascode_i3)
-let vce[4] = v(xvga.cascode_i4)
-let vce[5] = v(outi) - v(xvga.cascode_i0)
-let vce[6] = v(outi) - v(xvga.cascode_i1)
-let vce[7] = v(outi) - v(xvga.cascode_i2)
-let vce[8] = v(outi) - v(xvga.cascode_i3)
-let vce[9] = v(outi) - v(xvga.cascode_i4)
+let vce[0] = v(xvga.cascode_i0_0)
+let vce[1] = v(xvga.cascode_i1_0)
+let vce[2] = v(xvga.cascode_i2_0)
+let vce[3] = v(xvga.cascode_i3_0)
+let vce[4] = v(xvga.cascode_i4_0)
+let vce[5] = v(outi) - v(xvga.cascode_i0_0)
+let vce[6] = v(outi) - v(xvga.cascode_i1_0)
+let vce[7] = v(outi) - v(xvga.cascode_i2_0)
+let vce[8] = v(outi) - v(xvga.cascode_i3_0)
+let vce[9] = v(outi) - v(xvga.cascode_i4_0)
 destroy all
 
 * measure DC at I code 0 for the off leakage

@@ -168,6 +168,10 @@ def compression_deck():
 
 
 STAGES = ("xbuf_i", "xbuf_q", "xvga", "xinterp")
+# Extraction renumbers the VGA's parallel units, so its current is read from
+# the coils that feed it: both primaries and both dump wires.
+SUPPLY_BRANCHES = {"xvga": ["l.xdut.xvgat_i.lpri#branch", "l.xdut.xvgat_q.lpri#branch",
+                            "l.xdut.xwire_dmpi.lcoil#branch", "l.xdut.xwire_dmpq.lcoil#branch"]}
 # Design current of each stage at 27 C in mA: the part that is PTAT, and the
 # part that is not (the 100 uA reference and the twelve 100 uA bit sinks).
 STAGES_DESIGN = {"buf_i": (4.5, 0.0), "buf_q": (4.5, 0.0), "vga": (9.0, 0.0), "interp": (8.0, 0.0),
@@ -178,14 +182,14 @@ def power_deck():
     ramp = "pwl(0 0 100n {vdd})"
     lines = preamble("Gibrot power bench", "dc 0", blocking=True, supply=ramp, logic="pwl(0 0 100n {vddd})",
                      reference="pwl(0 0 100n 100u)")
-    grounded = {}
+    grounded = {block: [f"-{branch}" for branch in branches] for block, branches in SUPPLY_BRANCHES.items()}
     for block, path, _, _, emitter in transistors():
-        if emitter == "0" and block in STAGES:
+        if emitter == "0" and block in STAGES and block not in SUPPLY_BRANCHES:
             grounded.setdefault(block, []).append(f"@q.{path}.qnpn13g2[ic]")
     missing = [block for block in STAGES if block not in grounded]
     if missing:
         raise SystemExit(f"decks: no grounded-emitter transistor found in {missing}")
-    probes = [probe for block in STAGES for probe in grounded[block]]
+    probes = [probe.lstrip("-") for block in STAGES for probe in grounded[block] if probe.startswith("@")]
     lines += ["", ".control", "save all " + " ".join(probes), "tran 2n 2u 0 2n",
               "let last = length(time) - 1",
               "let i_vdd = -i(vsupply)[last]", "let i_vddd = -i(vlogic)[last]",
@@ -196,7 +200,10 @@ def power_deck():
     for block in STAGES:
         lines += [f"let i_{block} = 0"]
         for probe in grounded[block]:
-            lines += [f"let i_{block} = i_{block} + {probe}[last]"]
+            if probe.startswith("-"):
+                lines += [f"let i_{block} = i_{block} - {probe[1:]}[last]"]
+            else:
+                lines += [f"let i_{block} = i_{block} + {probe}[last]"]
         lines += [f"let stage_ma = 1000 * i_{block}", f'echo "stage_{block[1:]}_ma = $&stage_ma"',
                   f"let stages = stages + i_{block}"]
     lines += ["let rest_ma = 1000 * (i_vdd - stages)", 'echo "stage_bias_bits_ma = $&rest_ma"',
