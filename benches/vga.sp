@@ -27,10 +27,10 @@ xwire_outi outi outi_lead coil l=16p
 xwire_outq outq outq_lead coil l=16p
 xwire_dmpi dump_i dump_i_lead coil l=34p
 xwire_dmpq dump_q vdd coil l=34p
-xwire_ip pair_ip_lead pair_ip coil l=35p
-xwire_in pair_in_lead pair_in coil l=35p
-xwire_qp pair_qp_lead pair_qp coil l=35p
-xwire_qn pair_qn_lead pair_qn coil l=35p
+xwire_ip pair_ip_lead pair_ip coil l=40p
+xwire_in pair_in_lead pair_in coil l=40p
+xwire_qp pair_qp_lead pair_qp coil l=40p
+xwire_qn pair_qn_lead pair_qn coil l=40p
 
 * steer the slices through the bit drivers, d high on the signal side, full code to start
 vcode_i0 ic0 0 dc {vddd}

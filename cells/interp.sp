@@ -37,7 +37,8 @@ xbypass_sqa_n sqa gnd cap_cmim w=11.3u l=11.3u
 xbypass_sqb_p sqb gnd cap_cmim w=11.3u l=11.3u
 xbypass_sqb_n sqb gnd cap_cmim w=11.3u l=11.3u
 
-* centre-tap decoupling
-xdecap_vb vb gnd cap_cmim w=36u l=36u   $ 1.9 pF, 1 ohm at 80 GHz
+* centre-tap decoupling, one strip along each outer edge
+xdecap_vb_i vb gnd cap_cmim w=52.9u l=10u   $ 0.8 pF each, 1.6 pF together, 1.2 ohm at 80 GHz
+xdecap_vb_q vb gnd cap_cmim w=52.9u l=10u
 
 .ends interp

@@ -27,10 +27,10 @@ xwire_outi vga_i vga_i_lead coil l=16p   $ four Metal3 row lines into a TopMetal
 xwire_outq vga_q vga_q_lead coil l=16p
 xwire_dmpi dump_i vdd coil l=34p   $ dump row lines and the spine to the top edge
 xwire_dmpq dump_q vdd coil l=34p
-xwire_ip int_ip_lead int_ip coil l=35p   $ Metal4 line from the pin to the pair base
-xwire_in int_in_lead int_in coil l=35p
-xwire_qp int_qp_lead int_qp coil l=35p
-xwire_qn int_qn_lead int_qn coil l=35p
+xwire_ip int_ip_lead int_ip coil l=40p   $ Metal4 and Metal5 lines from the pin to the pair base, matched in length
+xwire_in int_in_lead int_in coil l=40p
+xwire_qp int_qp_lead int_qp coil l=40p
+xwire_qn int_qn_lead int_qn coil l=40p
 xwire_op int_op int_op_lead coil l=26p   $ Metal3 collector columns into TopMetal2 lines
 xwire_on int_on int_on_lead coil l=26p
 
