@@ -26,13 +26,21 @@ The VGA output tank is the VGA transformer's primary against the collector capac
 
 ## Floor plan of interp
 
-The interpolator holds two Gilbert halves, I above and Q below, mirrored about the block's horizontal centre line. In each half the four quad devices form one row (a+, b+, b-, a-), so the a side (a+ and a-) and the b side (b+ and b-) share one centroid, and the pair devices form the row next to it, each under the two quad devices whose emitters it feeds. All twelve devices are npn13G2 Nx=2. outp and outn run between the halves on Metal3 and leave on the right edge towards the output transformer. The pair bases enter on the left edge from the VGA transformers' secondaries (ip and in above, qp and qn below), and the centre tap vb is decoupled by its 1.9 pF cap at the left edge, where the secondaries' centre taps land. Each quad base has two 190 fF bypass caps, one stacked over each of its two devices, because one 380 fF cap over one end would reach the far device through about 25 pH and turn inductive at 80 GHz. The pull-ups sit on the far edges.
+The interpolator holds two Gilbert halves, I above and Q below, mirrored about the block's horizontal centre line, in 54.1 um by 66.4 um. In each half the four quad devices form one row (a+, b+, b-, a-), so the a side (a+ and a-) and the b side (b+ and b-) share one centroid, and the pair devices form the row next to it, each under the two quad devices whose emitters it feeds. All twelve devices are npn13G2 Nx=2. The four Metal3 collector columns run between the halves to two TopMetal2 lines, outp and outn, 2 um apart, which leave on the right edge towards the output transformer. Columns a+ and b- tap outp and columns b+ and a- tap outn, so both selects see the same output path length.
 
-The outp and outn wires add their inductance in series with the output transformer's primary, which is modelled at the top level in the same way.
+The pair bases enter on the left edge at the pair rows. ip runs on Metal4 with in on Metal5 straight above it (and qp with qn below), and ip folds back beside itself so that both lines are 40 um long. The centre tap vb is decoupled by two 0.8 pF strips along the top and bottom edges, over the pull-ups, and reaches them from a pad on the left edge through a TopMetal2 spine. Each quad base has two 190 fF bypass caps, one stacked over each of its two devices, because one 380 fF cap over one end would reach the far device through about 25 pH and turn inductive at 80 GHz. Every RF path changes layer through via arrays, because one Via1 to Via4 cut is about 9 ohm.
+
+The outp and outn wires and the input lines add their inductance in series with the transformers, and they are modelled at the top level in the same way as outi.
 
 ## RF nets and their inductance
 
-The table is filled from the drawn layouts. Wire inductance is taken as about 1 pH per um for narrow Metal1 to Metal4 lines and 0.5 pH per um for wide TopMetal2.
+The table is taken from the drawn layouts. Wire inductance is estimated at about 1 pH per um for narrow Metal1 to Metal4 lines and 0.5 pH per um for wide TopMetal2, and at a third of that where the current is collected evenly along a line. Lines that end on a block port are modelled as coils in the top level's netlist. The others stay inside the block, where capacitance-only extraction cannot see them, so they are listed with their estimates and are not in any simulated figure.
 
 | block | net | drawn length (um) | metal | estimated inductance (pH) | where it is accounted |
 |---|---|---|---|---|---|
+| interp | outp and outn, quad collector to pin | 7 to 47 of TopMetal2 after 10.6 to 13.4 of Metal3 | Metal3 2 um, TopMetal2 2.6 um | 14 to 37 a device, 52 for the differential loop of any select | xwire_op and xwire_on, 26 pH each |
+| interp | ip, in, qp, qn, pin to pair base | 40.1 each, matched within 0.1 | Metal4 and Metal5 1 um | 40 | xwire_ip, xwire_in, xwire_qp, xwire_qn, 40 pH each |
+| interp | i_col_p, i_col_n, q_col_p, q_col_n | 6.2 shared and 6.7 to each quad emitter | Metal2 2 um | 13 a branch | not modelled |
+| interp | quad-base stub to its cap (8) | 7 | Metal1 3.8 um, TopMetal1 | 5 to 7, resonant near 140 GHz with 190 fF | not modelled |
+| interp | vb to its strips | 23 to each strip | TopMetal2 3 um | 6 at the pin | not modelled |
+| interp | pair emitters to the ground sheet | 1 to 2 | via stacks | 1 to 2 | not modelled |
