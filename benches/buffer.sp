@@ -32,7 +32,10 @@ xbit_q3 vddd vddd ntail sq3 dq3 0 bitdrv
 xbit_q4 vddd vddd ntail sq4 dq4 0 bitdrv
 
 * load outi with the top level's VGA transformer and the interpolator pair
-xtransformer outi vdd pair_p vb_int pair_n xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
+xwire_outi outi outi_lead coil l=12p
+xtransformer outi_lead vdd pair_lead_p vb_int pair_lead_n xfmr_ct2 lp=8p ls=150p k=0.7 kh=0.5
+xwire_p pair_lead_p pair_p coil l=40p
+xwire_n pair_lead_n pair_n coil l=40p
 xpair_p collector_p pair_p 0 0 npn13G2 Nx=2
 xpair_n collector_n pair_n 0 0 npn13G2 Nx=2
 rcollector_p vdd collector_p 100

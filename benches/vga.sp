@@ -23,8 +23,8 @@ vsense_dump vdd dump_i_lead 0
 vsense_out vdd primary_i 0
 
 * add the drawn wires as the top level models them
-xwire_outi outi outi_lead coil l=16p
-xwire_outq outq outq_lead coil l=16p
+xwire_outi outi outi_lead coil l=12p
+xwire_outq outq outq_lead coil l=12p
 xwire_dmpi dump_i dump_i_lead coil l=34p
 xwire_dmpq dump_q vdd coil l=34p
 xwire_ip pair_ip_lead pair_ip coil l=40p
@@ -56,8 +56,8 @@ xbit_q4 qc4 vddd ntail sq4 dq4 0 bitdrv
 
 * load each output with the top level's VGA transformer and the interpolator pair
 * The Q secondary is wound the other way, as in the shifter.
-xtransformer_i outi_lead primary_i pair_ip_lead vb_int pair_in_lead xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
-xtransformer_q outq_lead vdd pair_qn_lead vb_int pair_qp_lead xfmr_ct2 lp=30p ls=100p k=0.7 kh=0.5
+xtransformer_i outi_lead primary_i pair_ip_lead vb_int pair_in_lead xfmr_ct2 lp=8p ls=150p k=0.7 kh=0.5
+xtransformer_q outq_lead vdd pair_qn_lead vb_int pair_qp_lead xfmr_ct2 lp=8p ls=150p k=0.7 kh=0.5
 xpair_ip collector_ip pair_ip 0 0 npn13G2 Nx=2
 rcollector_ip vdd collector_ip 100
 xpair_in collector_in pair_in 0 0 npn13G2 Nx=2

@@ -44,3 +44,11 @@ The table is taken from the drawn layouts. Wire inductance is estimated at about
 | interp | quad-base stub to its cap (8) | 7 | Metal1 3.8 um, TopMetal1 | 5 to 7, resonant near 140 GHz with 190 fF | not modelled |
 | interp | vb to its strips | 23 to each strip | TopMetal2 3 um | 6 at the pin | not modelled |
 | interp | pair emitters to the ground sheet | 1 to 2 | via stacks | 1 to 2 | not modelled |
+| vga_pair | outi and outq row lines (4 a side) | 88 each, fed at the outer end | Metal3 0.5 um | 29 each, 7 for the four in parallel | in xwire_outi and xwire_outq |
+| vga_pair | outi and outq spine and pin stub | 72.6 fed at its middle, and 3.4 | TopMetal2 4 um | 3 and 1.7 | in xwire_outi and xwire_outq, 12 pH in all |
+| vga_pair | dmpi and dmpq row lines and spine to the top pin | 4 rows of 88, spine 102 | Metal3 0.7 um, TopMetal2 4 um | 7 and 27 | xwire_dmpi and xwire_dmpq, 34 pH each |
+| vga_pair | base_i and base_q, coupling cap to the row lines | 82 of trunk, 4 rows of 78 fed near the middle | Metal4 1 um, Metal3 0.8 um | 34 and 2 | not modelled |
+| vga_pair | ini and inq stubs | 13 | TopMetal1 3 um | 6.5 | not modelled |
+| vga_pair | cascode node in each unit | 1.9 of Metal1 and 9.3 of Metal2 | 0.4 um | 5 to the middle emitter, 11 to the upper | not modelled |
+| vga_pair | steering-base stub to its cap, each unit | 11.9 (middle base), 8.5 (upper base) | Metal1 0.6 um, nine cuts a level | 12 and 8.5, resonant near 110 GHz with 137 fF | not modelled |
+| vga_pair | cap to emitter ground return | up to 13 of Metal5 sheet and 5.5 of Metal2 | Metal5 sheet, Metal2 1.2 um | about 8 | not modelled |
