@@ -9,6 +9,12 @@
 * bias line decoupling
 xbias_decouple vb gnd cap_cmim w=26u l=26u   $ 1 pF, keeps I and Q apart on vb
 
+* dump node decoupling
+* The dump lines run beside outi, so a dump node that swings through its wire
+* to vdd leaks the input past the steering pairs. A local cap holds it still.
+xdump_decouple_i dmpi gnd cap_cmim w=26u l=26u   $ 1 pF, 2 ohm at 80 GHz against the 34 pH dump wire
+xdump_decouple_q dmpq gnd cap_cmim w=26u l=26u
+
 * I input coupling and bias
 xcouple_i ini base_i cap_cmim w=14u l=14u   $ 300 fF, taps the buffer tank down onto the bases
 xbias_i vb base_i gnd rppd w=2u l=1.8u b=0   $ 270 ohm, holds the base-current drop near 1.5 mV

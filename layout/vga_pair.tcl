@@ -15,6 +15,7 @@ set DOWN_STACK {2.5 -5.15}
 set BAND 14.65
 set OUT_LINE {13.5 14.0}
 set DUMP_LINE {6.99 7.69}
+set SHIELD_LINE {10.45 10.75}
 set LANE 0.6
 set TOP 109.1
 set BOTTOM -37.0
@@ -275,9 +276,14 @@ proc vga {v} {
     # The outi and dmpi lines are Metal3 alone. A Metal4 strap under the
     # Metal5 ground sheet would add about 70 fF to outi. The outi line runs
     # above the upper emitters, so it crosses no cascode metal, and the base
-    # lanes start 0.5 um above it.
+    # lanes start 0.5 um above it. A grounded Metal3 shield runs between the
+    # outi and dmpi lines and drops to the ground line past the outer column,
+    # where no dmpi line is in its way.
     lassign $::OUT_LINE out1 out2
     lassign $::DUMP_LINE dump1 dump2
+    lassign $::SHIELD_LINE shield1 shield2
+    set shield_centre [line_centre $::SHIELD_LINE]
+    set shield_end [expr {$outermost + $PITCH / 2}]
     for {set r 0} {$r < 4} {incr r} {
         set y [row_y $r]
         uhwire m2 $y [expr {$innermost - $PITCH - 1.8}] [expr {$outermost + $PITCH + 1.8}] 1.2
@@ -285,6 +291,8 @@ proc vga {v} {
         ucuts 3 $feed [expr {$y - 1.14}] 0.9 0.61
         urect m3 [expr {$innermost + 1.1}] [expr {$y + $out1}] [expr {$spine_out + 2.0}] [expr {$y + $out2}]
         urect m3 [expr {$spine_dump - 2.0}] [expr {$y + $dump1}] [expr {$outermost - 1.3}] [expr {$y + $dump2}]
+        urect m3 $innermost [expr {$y + $shield1}] [expr {$shield_end + 0.15}] [expr {$y + $shield2}]
+        uvwire m3 $shield_end [expr {$y + 0.2}] [expr {$y + $shield_centre}] 0.3
     }
 
     # drop the ground sheet to the emitter lines and tie the substrate
@@ -303,6 +311,15 @@ proc vga {v} {
             uvia 1 $u $y
             foreach n {2 3 4} {
                 ucuts $n $u [expr {$y + 0.2}] 1.02 1.02
+            }
+        }
+    }
+
+    # tie the shields to the ground sheet in the column gaps
+    foreach u [lrange $drops 2 end] {
+        for {set r 0} {$r < 4} {incr r} {
+            foreach n {3 4} {
+                ucuts $n $u [expr {[row_y $r] + $shield_centre}] 0.61 0.61
             }
         }
     }
@@ -380,6 +397,25 @@ proc vga {v} {
     urect m7 [expr {$spine_dump - 2.0}] [expr {$dump_centre - 1.3}] [expr {$spine_dump + 2.0}] $TOP
     upin dmp$v m7 [expr {$spine_dump - 2.0}] [expr {$TOP - 2.0}] [expr {$spine_dump + 2.0}] $TOP
     puts "vga $v: spines drawn"
+
+    # hold the dump node with its cap beside the dump spine
+    # The cap sits level with the middle of the four row joins, and a TopMetal1
+    # strap joins its top plate to the spine. TopMetal1 also runs under the
+    # whole spine with TopVia2 cuts all along, so the MIM keeps 0.7 um from the
+    # spine's edge, past the 0.6 um that MIM.e asks.
+    set dump_low [expr {$dump_centre - 1.3}]
+    set dump_high [expr {[row_y 3] + $dump_centre + 1.3}]
+    set cap_u [expr {$spine_dump - 2.0 - 0.7 - 13.0}]
+    set cap_y [expr {([row_y 0] + [row_y 3]) / 2 + $dump_centre}]
+    ugen cap_cmim xdump_decouple_$v $cap_u $cap_y w 26 l 26
+    urect m6 [expr {$cap_u + 11.8}] [expr {$cap_y - 12.8}] [expr {$spine_dump + 2.0}] [expr {$cap_y + 12.8}]
+    urect via6 [expr {$spine_dump - 2.0}] $dump_low [expr {$spine_dump + 2.0}] $dump_high
+
+    # join its Metal5 plate to the ground sheet between the middle joins
+    set bridge_low [expr {[row_y 1] + $dump_centre + 1.9}]
+    set bridge_high [expr {[row_y 2] + $dump_centre - 1.9}]
+    urect m5 [expr {$cap_u + 12.6}] $bridge_low [expr {$innermost - 5.0}] $bridge_high
+    puts "vga $v: dump cap drawn"
 
     # feed the bases from the coupling cap through a Metal4 trunk
     ugen cap_cmim xcouple_$v $feed -17.5 w 14 l 14

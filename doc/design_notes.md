@@ -82,3 +82,12 @@ Two blocks miss their own targets there, and both are listed as pending. The bia
 
 ## Live chain judged dead at slow_hot
 With the smaller VGA bypass the stability bench stopped at slow_hot: the early envelope (0.1 to 0.3 ns after the kick) was 0.59 mV against the 1 mV floor that proves the chain alive, where it had been 1.4 mV. The chain was alive: its response to the kick peaked at 115 mV within 0.05 ns. The damped output tank ends that response by about 0.1 ns, so the early window holds only its tail, about 47 dB down. The floor now applies to the peak envelope in the first 0.1 ns, where the kick's response lies, and the early and late windows of the ring figure are unchanged. A small early level only makes the ring figure stricter.
+
+## Cascode nodes joined across the array
+The first drawing of vga_pair joined every unit's cascode node of a slice, because the schematic named one cascode node a slice. The links carried up to 103 fF (slice 4) and coupled 22 fF to outi in all, and on the extracted block the VGA bench read 2.0 dB of full-code gain against 15.1 dB on the schematic, 83 degrees of phase spread and a code 0 only 21 dB under full code. Each unit now has its own cascode node in the schematic and in the layout (about 3 fF each).
+
+## VGA tank pulled down by the drawn outi
+The drawn outi carries about 87 fF of wiring, most of it the fringe of four 88 um row lines to the ground sheet, and about 12 pH of wire. With the 30 pH primary the tank sat near 60 GHz. On the extracted block the transformer was retuned by sweeping the primary and secondary at tt: an 8 pH primary and a 150 pH secondary give 11.2, 11.7 and 10.9 dB at 76, 80 and 84 GHz from the VGA input to the interpolator pair, against 15.1 dB on the schematic with its own tuning. The output transformer was retuned the same way around the 26 pH output lines, to a 70 pH primary.
+
+## Dump node leaking into outi
+With the retuned tank, code 0 still sat only 21 dB under full code on the extracted block. Removing single couplings from the extracted netlist in a side run showed the path: the dump row lines run beside the outi lines (4.7 fF), and the dump node swings through its 34 pH wire to vdd. Holding the dump node still (1 pF at the block) moved code 0 to 29 dB under full code, and removing every coupling to outi gave 40 dB, as on the schematic. Each dump node now has a 1 pF cap at the block.
