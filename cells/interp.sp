@@ -21,6 +21,9 @@ xq_an outn sqa q_col_n gnd npn13G2 Nx=2
 xq_bp outn sqb q_col_p gnd npn13G2 Nx=2
 xq_bn outp sqb q_col_n gnd npn13G2 Nx=2
 
+* collector damping
+xdamp outp outn gnd rppd w=6u l=1.25u   $ 66 ohm at the quad collectors, holds their swing under 1.6 V at -15 dBm and 1.98 V
+
 * quad base pull-ups
 xpull_sia vdd sia gnd rppd w=1u l=13.35u   $ 3.5 kohm, 0.35 V at 100 uA
 xpull_sib vdd sib gnd rppd w=1u l=13.35u

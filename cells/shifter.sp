@@ -37,16 +37,13 @@ xwire_on int_on int_on_lead coil l=26p
 * VGA transformers, secondary centre tap at vb_int
 * The Q secondary is wound the other way, so Q leads I at the output and the
 * states turn the way the table counts.
-xvgat_i vga_i_lead vdd int_ip_lead vb_int int_in_lead xfmr_ct2 lp=8p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, tunes the drawn VGA's output to 80 GHz and steps up into the pair for noise
-xvgat_q vga_q_lead vdd int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=8p ls=150p k=0.7 kh=0.5
+xvgat_i vga_i_lead vdd int_ip_lead vb_int int_in_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, centres the drawn VGA's output near 79 GHz, where the fast corner stays flat over the band, and steps up into the pair for noise
+xvgat_q vga_q_lead vdd int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5
 
 * interpolator
 xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp
 
 * output transformer
-* The damping holds the quad's collector swing under the 1.6 V breakdown limit
-* at -15 dBm and 1.98 V, because the pair has no degeneration to bound its current.
-xdamp int_op_lead int_on_lead gnd rppd w=6u l=1.25u   $ 66 ohm differential, 1.53 V peak at fast_cold
 xoutt int_op_lead vdd int_on_lead outp outct outn xfmr_ct lp=70p ls=200p k=0.7 kh=0.5   $ with the 26 pH output lines, peaks at 80 GHz into the mixer transconductor
 
 * steering bits, d high puts the slice on the signal side

@@ -259,6 +259,29 @@ rect m7 $left_x -3.6 $right_x -1.0
 pin outp m7 [expr {$right_x - 2.0}] 1.0 $right_x 3.6
 pin outn m7 [expr {$right_x - 2.0}] -3.6 $right_x -1.0
 
+# place the damping resistor beside the ground strap
+# The strap between the halves holds the centre on Metal2 and Metal3, so the
+# resistor sits just right of it, with its head's Metal2 0.24 um off the strap.
+# It is turned so that its heads face the outn and outp columns. Its body is
+# the substrate, which the ties hold at gnd.
+set damp_x [expr {$tie_x + 1.0 + 0.24 + 1.05}]
+gen_turned rppd xdamp $damp_x 0 w 6 l 1.25 bar 0 guard 0
+
+# join the right head to the outp column
+set outp_x [expr {$column(2) + 1.0}]
+rect m1 [expr {$damp_x + 0.72}] -3.0 $outp_x 3.0
+rect m2 [expr {$damp_x + 0.68}] -3.0 $outp_x 3.0
+rect via1 [expr {$damp_x + 1.35}] -2.9 [expr {$outp_x - 0.1}] 2.9
+rect via2 [expr {$outp_x - 1.9}] -2.9 [expr {$outp_x - 0.1}] 2.9
+
+# join the left head to the outn column on Metal1 under the strap
+set outn_x [expr {$column(1) - 1.0}]
+set strap_gap [expr {$tie_x - 1.0 - 0.24}]
+rect m1 $outn_x -3.0 [expr {$damp_x - 0.72}] 3.0
+rect m2 $outn_x -3.0 $strap_gap 3.0
+rect via1 [expr {$outn_x + 0.1}] -2.9 [expr {$strap_gap - 0.1}] 2.9
+rect via2 [expr {$outn_x + 0.1}] -2.9 [expr {$outn_x + 1.9}] 2.9
+
 # join the two vdd lines along the right edge
 rect m3 [expr {$right_x - 1.0}] [expr {-$top_y}] $right_x $top_y
 pin vdd m3 [expr {$right_x - 1.0}] [expr {$vdd_y - 0.5}] $right_x [expr {$vdd_y + 0.5}]
