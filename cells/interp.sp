@@ -22,7 +22,7 @@ xq_bp outn sqb q_col_p gnd npn13G2 Nx=2
 xq_bn outp sqb q_col_n gnd npn13G2 Nx=2
 
 * collector damping
-xdamp outp outn gnd rppd w=6u l=1.25u   $ 66 ohm at the quad collectors, holds their swing under 1.6 V at -15 dBm and 1.98 V
+xdamp outp outn gnd rppd w=4u l=1.25u   $ 100 ohm at the quad collectors, 1.54 V peak at -15 dBm, 1.98 V and fast_cold
 
 * quad base pull-ups
 xpull_sia vdd sia gnd rppd w=1u l=13.35u   $ 3.5 kohm, 0.35 V at 100 uA

@@ -75,7 +75,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
    * - D1
      - The gain of the whole chain spans about 20 dB between slow_hot and fast_cold. Tuned for noise at slow_hot, the interpolator quad reached 2.08 V collector-emitter at -15 dBm and 1.98 V at fast_cold, because its pseudo-differential pair has no degeneration.
      - blocked vce_max
-     - A 66 ohm differential rppd across the output transformer primary.
+     - A differential rppd across the quad collectors, inside the interpolator (100 ohm since the core was drawn).
      - swing.vce_max_v and swing.vce_interp_v at every corner
    * - D2
      - The shifter bench runs 12 times in one sign-off, at the four corners and for the eight mismatch samples at tt. At 1.1 s an analysis and about 320 analyses a run, that alone was about 70 core-minutes.
@@ -110,7 +110,7 @@ The first landing was read again before the core was drawn. Each finding below w
    * - E3
      - Noise figure (15.1 dB at slow_hot against 16) and the largest VCE (1.54 V at fast_cold against 1.6) had little margin left for extraction. Both follow from the chain's gain spanning 12.8 dB over the corners.
      - may block noise_figure or vce_max on the extracted core
-     - Both rows are rerun on the extracted core, and the README prints the schematic and extracted figures side by side.
+     - Both rows are rerun on the extracted core, and the README prints the schematic and extracted figures side by side. On the extracted core the quad's swing reached 1.72 V once the drawn output lines were modelled, and the damping moved into the interpolator, across the quad collectors, where 100 ohm gives 1.54 V. The noise figure missed at slow_hot (16.75 dB and more), and the attempts listed in the design notes, more bias current, more VGA or buffer current and other transformer ratios, did not bring it under 16 dB. It stays on the pending list with its figure.
      - shifter.nf_db and swing.vce_max_v on the extracted core at every corner
    * - E4
      - The review table said that the shifter bench ran 36 times in one sign-off. It runs 12 times.

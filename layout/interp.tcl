@@ -265,7 +265,7 @@ pin outn m7 [expr {$right_x - 2.0}] -3.6 $right_x -1.0
 # It is turned so that its heads face the outn and outp columns. Its body is
 # the substrate, which the ties hold at gnd.
 set damp_x [expr {$tie_x + 1.0 + 0.24 + 1.05}]
-gen_turned rppd xdamp $damp_x 0 w 6 l 1.25 bar 0 guard 0
+gen_turned rppd xdamp $damp_x 0 w 4 l 1.25 bar 0 guard 0
 
 # join the right head to the outp column
 set outp_x [expr {$column(2) + 1.0}]

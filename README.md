@@ -1,6 +1,6 @@
 # Gibrot
 
-Gibrot is a 4-bit active vector-summation phase shifter for one receive element of a 76 to 84 GHz automotive FMCW radar, in transistors on IHP SG13G2. It sits between the element's LNA and the transconductor of its down-conversion mixer. The RF input is split into quadrature by a lumped transformer hybrid with a 3-bit varactor trim on each output, amplified by common-emitter buffers, weighted by two 5-bit current-steering cascode VGAs and summed with a selectable sign in a transformer-coupled interpolator. Each VGA is built from 31 identical unit slices that run at the same current density whether their bit is set or not, so the VGA's phase stays nearly flat over its 32 codes. A per-part calibration at 27 C and 1.8 V picks the varactor codes and the I and Q codes of each of the sixteen 22.5 degree states.
+Gibrot is a 4-bit active vector-summation phase shifter for one receive element of a 76 to 84 GHz automotive FMCW radar, in transistors on IHP SG13G2. It sits between the element's LNA and the transconductor of its down-conversion mixer. The RF input is split into quadrature by a lumped transformer hybrid with a 3-bit varactor trim on each output, amplified by common-emitter buffers, weighted by two 5-bit current-steering cascode VGAs and summed with a selectable sign in a transformer-coupled interpolator. Each VGA is built from 31 identical unit slices that run at the same current density whether their bit is set or not, so the cascode nodes do not change impedance with the code. The VGA's phase still moves with the code, because each code adds collector capacitance to its output tank and the off units leak a little of the input: on the schematic the phase spreads by about 18 degrees over codes 1 to 31 at tt, and a fit with those two terms leaves 0.5 degrees. Calibration keeps the measured vector of every code, so the spread costs no state error. A per-part calibration at 27 C and 1.8 V picks the varactor codes and the I and Q codes of each of the sixteen 22.5 degree states.
 
 ```
  rfin ─► hybrid ─┬─ I ─► buffer ─► VGA-I (31 units) ─► xfmr ─► interp I half ─┐
@@ -32,14 +32,14 @@ Until the decoder exists, the 18 logic inputs are driven by the kit's sg13g2_buf
 |---|---|
 | hybrid | coupled-coil quadrature hybrid with an rppd termination at its isolated port |
 | varbank | 3-bit sg13_lv_nmos varactor bank, binary-weighted |
-| buffer | common-emitter npn13G2 stage at 3 mA, fed from a local supply one diode below vdd |
-| vga_pair | I and Q VGAs, 4.5 mA each, 31 unit slices each with their own steering pair |
-| interp | two Gilbert halves, 4 mA each, sharing the output transformer |
+| buffer | common-emitter npn13G2 stage at 4.5 mA, fed from a local supply one diode below vdd |
+| vga_pair | I and Q VGAs, 4.5 mA each, 31 unit slices each with their own steering pair and bypass, drawn |
+| interp | two Gilbert halves, 4 mA each, sharing the output transformer, with the collector damping, drawn |
 | bias | PTAT bias voltages for each stage, from the fixed 100 uA reference, with no loop and no amplifier |
 | bitdrv | hv nMOS pair that steers a 100 uA sink into one of two base nodes |
 | mixer_gm | bench load: the mixer transconductor that the shifter drives, not part of the IP |
 
-cells/shifter.sp connects the blocks with the coil models of models/coils.sp (each winding with Q = 10 at 80 GHz). The calibration, measurements and the simulator session are in the Python package gibrot.
+cells/shifter.sp connects the blocks with the coil models of models/coils.sp (each winding with Q = 10 at 80 GHz), and models the drawn RF lines that end on a block port as coils of their estimated inductance, because the extraction gives capacitance only. vga_pair and interp are drawn by the Magic Tcl scripts in layout/, and every sign-off run simulates them from their extracted layouts. Their floor plan, the RF line table and the pictures are in doc/. The calibration, measurements and the simulator session are in the Python package gibrot.
 
 ## Use
 
@@ -49,13 +49,32 @@ Calibrate and evaluate the sixteen states at 80 GHz at the typical corner:
 make typical
 ```
 
-Run the known-answer tests and then the whole sign-off:
+Draw the core (build/layout/vga_pair.gds and interp.gds), and redraw its pictures in doc/:
+
+```
+make layout
+make pictures
+```
+
+Run the known-answer tests and then the whole sign-off, every configuration in signoff/:
 
 ```
 make test
 ```
 
-Both need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library, and the IHP SG13G2 kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending. The Python packages are pinned in requirements.txt.
+Run the block benches once at the crossed corners (outside CI; the results are recorded in the design notes):
+
+```
+make crossed
+```
+
+Each command installs the pinned Python packages of requirements.txt first. They need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library, Magic and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
+
+| configuration | kind | what it judges |
+|---|---|---|
+| signoff/gibrot.toml | models | every row of the specification on the whole shifter, with vga_pair and interp from their extracted layouts and the other blocks as schematics |
+| signoff/vga_pair.toml | analog | DRC, LVS and extraction of vga_pair, and its monotonic code row |
+| signoff/interp.toml | analog | DRC, LVS and extraction of interp, its quadrant-sign row, and the planted layout fault |
 
 ## Results
 

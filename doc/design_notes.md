@@ -27,7 +27,7 @@ A vector made in one analysis is gone after `destroy all` or `reset`, so the log
 With the VGA transformers at their first values (100 pH primary, 150 pH secondary), the noise figure of the highest-gain calibrated state was 19.6 dB at slow_hot against the specification's 16 dB. A per-device breakdown of the .noise run showed the interpolator pair devices at 62% of the output noise: the gain ahead of them was too low once the HBTs slowed down hot. The VGA transformers were retuned to a 30 pH primary and a 100 pH secondary, which moves their resonance onto 80 GHz with the VGA output capacitance and steps the voltage up into the interpolator. The figure fell to 16.1 dB. The buffers then held 42% of the noise, so their gain device went from Nx=4 at 3 mA to Nx=6 at 4.5 mA at the same current density, with its diode supply and the bias block's replica resistor scaled to match. That took about 0.9 dB more off at the (31, 0) state.
 
 ## Interpolator swing over the breakdown limit at fast_cold
-After the retune, gain at fast_cold was 44 dB, and at -15 dBm input the interpolator quad reached 2.08 V collector-emitter at vdd 1.98 V. The pair has no degeneration, so its current is not bounded by its bias and the output tank's high impedance sets the swing. A differential rppd across the output transformer primary lowers that impedance. 200 ohm brought the peak to 1.77 V, which was still over the 1.6 V limit. 100 ohm gave 1.65 V. 66 ohm (rppd, 6 um by 1.25 um) gives 1.53 V at fast_cold, at a cost of 15 to 22 dB of gain depending on the corner, which the chain had to spare, and 0.3 dB of noise figure. A 10 ohm emitter degeneration in the interpolator pair with 100 ohm of damping reached 1.59 V, with less margin and a bias change, so it was not kept.
+After the retune, gain at fast_cold was 44 dB, and at -15 dBm input the interpolator quad reached 2.08 V collector-emitter at vdd 1.98 V. The pair has no degeneration, so its current is not bounded by its bias and the output tank's high impedance sets the swing. A differential rppd across the quad collectors lowers that impedance (first placed across the output transformer primary, see below). 200 ohm brought the peak to 1.77 V, which was still over the 1.6 V limit. 100 ohm gave 1.65 V. 66 ohm (rppd, 6 um by 1.25 um) gives 1.53 V at fast_cold, at a cost of 15 to 22 dB of gain depending on the corner, which the chain had to spare, and 0.3 dB of noise figure. A 10 ohm emitter degeneration in the interpolator pair with 100 ohm of damping reached 1.59 V, with less margin and a bias change, so it was not kept.
 
 ## Shifter bench too slow for the CI budget
 Each AC run of the whole shifter took 1.1 s, because Newton's method from the zero start never converged and ngspice then fell back to gmin stepping. The shifter bench runs 12 times in one sign-off (four corners, and eight mismatch samples at tt), about 320 analyses each. The session now sets noopiter and goes straight to gmin stepping, which gives the same solution in 0.3 s.
@@ -91,3 +91,28 @@ The drawn outi carries about 87 fF of wiring, most of it the fringe of four 88 u
 
 ## Dump node leaking into outi
 With the retuned tank, code 0 still sat only 21 dB under full code on the extracted block. Removing single couplings from the extracted netlist in a side run showed the path: the dump row lines run beside the outi lines (4.7 fF), and the dump node swings through its 34 pH wire to vdd. Holding the dump node still (1 pF at the block) moved code 0 to 29 dB under full code, and removing every coupling to outi gave 40 dB, as on the schematic. Each dump node now has a 1 pF cap at the block.
+
+## Quad swing over the breakdown limit behind the output lines
+With the drawn output lines modelled as 26 pH on each side, the 66 ohm damping across the output transformer primary no longer loaded the quad collectors, and at -15 dBm, 1.98 V and fast_cold the quad reached 1.72 V collector-emitter against the 1.6 V limit. A stronger damping at the same place needed 33 ohm for 1.57 V, and 40 ohm still gave 1.61 V, at 0.4 dB of noise figure more at slow_hot. Moved inside the interpolator, between the outp and outn collector columns, the same 66 ohm gave 1.47 V but left only 0.6 dB of mean gain at slow_hot. At the collectors it needs less strength, so it is now 100 ohm (rppd, 4 um by 1.25 um), which gives 1.54 V at fast_cold and 3.3 dB of mean gain at slow_hot, and 132 ohm gave 4.3 dB.
+
+## Band error at fast_cold with a high-Q VGA tank
+With the 8 pH primary the VGA tanks centred on 80 GHz at tt, and at fast_cold the phase rms over the band rose to 6.1 degrees at 76 GHz against the specification's 6, while 81 and 82 GHz stayed near 1.3 degrees. The faster passives move the tank up in frequency, and the code-dependent detuning then turns into phase at the low end. A 10 pH primary centres the tank near 79 GHz at tt, and the fast_cold band error fell to 3.9 degrees in a single shifter run at that corner.
+
+## Noise figure over the limit on the extracted core
+On the extracted core the noise figure of the highest-gain state at slow_hot was 16.75 dB against the specification's 16, where the schematic had given 15.3 dB with the same bypass. The VGA's 3.5 dB of lost tank gain raises the weight of everything after it, and a per-device breakdown of the .noise run at slow_hot put the VGA's own devices at about 68% of the output noise (signal devices 36%, input devices 20%, dump devices 8%) and the buffers at 5%. Each attempt below is one shifter run at slow_hot on the extracted core, made with `signoff sim` in a scratch copy.
+
+| attempt | noise figure (dB) | mean gain (dB) |
+|---|---|---|
+| design as drawn, 8 pH VGA primary, damping at the transformer | 16.75 | 5.5 |
+| 20% more reference current, as a steeper bias slope would give hot | 16.47 | 7.6 |
+| 33% more VGA current | 16.78 | 7.6 |
+| 33% more buffer current | 17.18 | 5.7 |
+| 200 pH VGA secondary | 17.44 | 5.0 |
+| 130 pH output primary | 16.64 | 3.3 |
+| 40 ohm damping | 17.16 | 3.7 |
+| 10 pH VGA primary with the dump decoupling | 17.74 | 5.7 |
+| 66 ohm damping moved to the quad collectors | 17.90 | 0.6 |
+| 100 ohm damping at the quad collectors | 17.46 | 3.3 |
+| 132 ohm damping at the quad collectors | 17.84 | 4.3 |
+
+The last four attempts ran while the VGA layout was being revised for the dump decoupling, so their layouts are not all the same. None reached 16 dB. More current does not help, because the cascode devices' noise rises with their gain, so the fix lies in the VGA's noise itself (the cascode node capacitance and the bypass impedance of the signal bases) or in more gain ahead of it, and it stays open.

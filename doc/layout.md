@@ -12,7 +12,7 @@ Each VGA is one array of 32 unit sites in 4 rows of 8: the 31 units of its five 
 
 Each steering base needs a low impedance at 80 GHz, because an off pair passes the cascode-node signal to outi through its base. The schematic had 600 fF on each base of each unit (20 um by 20 um of MIM, 124 caps and 50,700 um2 for the pair). Placed beside the array these caps would reach their bases through 50 to 90 um of wire, about 50 to 90 pH, which resonates with 600 fF near 25 GHz and turns the bypass into 25 to 45 ohm of inductance at 80 GHz. Interleaved in the array they would stretch outi to about 170 um.
 
-The bypass is therefore stacked over the array. MIM lies between Metal5 and TopMetal1, above the devices and their Metal1 to Metal4 wiring, so each unit carries its two caps directly over itself. The base reaches its cap's Metal5 plate through a via stack on a Metal5 tab beside the cap, because Via4 must stay 0.81 um clear of the MIM. The other plate joins a TopMetal1 ground sheet that covers the array and drops to the input emitters' ground at every row end. A cap of 9.5 um by 9.5 um holds about 137 fF and needs a 10.9 um by 11.4 um site with its Metal5 enclosure and spacing, so two caps set the unit site. The stub of about 5 to 10 pH and the cap stay capacitive below their resonance at 140 to 190 GHz, so the cap acts as about 160 fF at 80 GHz.
+The bypass is therefore stacked over the array. MIM lies between Metal5 and TopMetal1, above the devices and their Metal1 to Metal4 wiring, so each unit carries its two caps directly over itself. The base climbs beside its cap, in the gap between rows, through a via stack with nine cuts a level to the cap's TopMetal1 plate, because one Via1 to Via4 cut is about 9 ohm against the cap's 14 ohm at 80 GHz. The Metal5 plates of all caps join one ground sheet over the array, which drops to the input emitters' ground line of every row between the columns and at both row ends. A cap of 9.5 um by 9.5 um holds about 137 fF and needs a 10.9 um by 11.4 um site with its Metal5 enclosure and spacing, so two caps set the unit site. The stub of about 5 to 10 pH and the cap stay capacitive below their resonance at 140 to 190 GHz, so the cap acts as about 160 fF at 80 GHz.
 
 Less bypass leaks more. On the schematic at tt the VGA block bench moves from 10.6 to about 18 degrees of phase spread over codes 1 to 31, and full-code gain falls by about 0.4 dB. Calibration keeps the measured vector of every code, so the spread itself costs no state error. What matters is its drift over temperature and supply with the codes unchanged, and the shifter rows at the corners were rerun on the smaller caps before the floor plan was fixed (see the design notes). The MIM of the pair falls to about 11,200 um2, and an element to about 20,800 um2, so four elements need about 83,000 um2 against the kit's recommended 174,800 um2 for a whole chip (MIM.gR).
 
@@ -20,9 +20,9 @@ The base pull-ups (3.5 kohm rppd, one per steering base) sit in a row along the 
 
 ### Output and input nets
 
-In each row the signal collectors join on a wide Metal3 and Metal4 line, and the four rows join on a TopMetal2 spine along the array's outer edge, fed at its middle, where outi leaves the block towards the VGA transformer beside it. The spine is thick and wide, about 0.5 pH per um. The collector current is spread along the rows and the spine, so the inductance seen from the feed is about a third of each line's, and the two halves of the spine share it. The dump collectors are joined the same way on the array's other edge. The input bases join on a Metal4 grid fed from the coupling cap at the bottom edge, and each unit's cascode node stays inside its unit. The cascode nodes and the input base nets carry their schematic names as labels, so that the benches can probe them in the extracted netlist.
+In each row the signal collectors join on a 0.5 um Metal3 line, and the four rows join on a TopMetal2 spine over the outer dummy column, fed at its middle, where outi leaves the block towards the VGA transformer beside it. The spine is thick and wide, about 0.5 pH per um. The collector current is spread along the rows and the spine, so the inductance seen from the feed is about a third of each line's, and the two halves of the spine share it. The dump collectors are joined the same way, 5.8 um from the outi lines, on a spine over the inner dummy column that leaves at the top edge. Even so, outi carries about 87 fF of wiring, most of it the fringe of the four row lines to the ground sheet and the substrate. The input bases join on a Metal4 grid fed from the coupling cap at the bottom edge, and each unit's cascode node stays inside its unit. The cascode nodes and the input base nets carry their schematic names as labels, so that the benches can probe them in the extracted netlist.
 
-The VGA output tank is the VGA transformer's primary against the collector capacitance at outi, and the outi wire is part of that tank. Magic extracts capacitance only, so the wire's inductance is modelled at the top level as a coil between the block's outi port and the primary, and the primary is retuned around it. Every RF net and stub of each block is listed below with its drawn length and the inductance it implies.
+The VGA output tank is the VGA transformer's primary against the collector capacitance at outi, and the outi wire is part of that tank. Magic extracts capacitance only, so the wire's inductance is modelled at the top level as a coil between the block's outi port and the primary. The wiring capacitance and the wire together pulled the tank to about 60 GHz with the 30 pH primary, so the transformer was retuned on the extracted block to an 8 pH primary and a 150 pH secondary, which gives a flat 11 to 12 dB from 76 to 84 GHz into the interpolator pair at tt, about 3.5 dB under the schematic's. Every RF net and stub of each block is listed below with its drawn length and the inductance it implies.
 
 ## Floor plan of interp
 
