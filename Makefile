@@ -50,7 +50,9 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each whole
+# The interpolator's configuration reads the VGA pair's extracted netlist.
 signoff: layout
+	signoff extract signoff/vga_pair.toml vga_pair
 	@failed=""; \
 	for config in $(CONFIGS); do \
 		echo "signoff: $$config"; \
