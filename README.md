@@ -78,31 +78,55 @@ Each command installs the pinned Python packages of requirements.txt first. They
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 819ed87 (2026-12-19), on the schematic netlists with estimated wire loads. No block is drawn or extracted yet, and no figure comes from a model. The run took 566 s of wall time on 8 cores, and `signoff run` ended SIGNOFF OPEN: every row that has a bench was met, and the six rows that wait for the model, the decoder and its flow are on the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit COMMIT (2026-12-20), with an empty HOME and CI=true. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. No figure comes from a model. The run took WALL of wall time on 8 cores and CPU core-minutes of CPU (user plus system, from `/usr/bin/time` around `.ci/run`). `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
 | function (states in order) | 16 | 16 | 16 | 16 | 16 |
-| phase rms at 80 GHz (deg) | 2 (tt) | 0.29 | | | |
-| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.29 to 0.55 | | | |
-| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.32 | 1.54 | 0.86 | 1.13 |
-| gain rms at 80 GHz (dB) | 1 | 0.06 | 0.08 | 0.10 | 0.05 |
-| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.05 to 0.11 | | | |
-| mean gain at 80 GHz (dB) | 0 or more | 16.1 | 6.3 | 19.1 | 11.9 |
-| worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.6 | -25.2 | -20.7 | -25.0 |
-| noise figure, highest-gain state (dB) | 16 | 10.7 | 15.1 | 8.8 | 11.5 |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | | | |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.42 to 0.82 | | | |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.26 | 0.96 | 2.80 | 1.07 |
+| gain rms at 80 GHz (dB) | 1 | 0.09 | 0.13 | 0.15 | 0.10 |
+| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.07 to 0.15 | | | |
+| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.1 |
+| worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.6 | -24.4 | -20.5 | -24.3 |
+| noise figure, highest-gain state (dB) | 16 | 11.6 | 17.5, missed | 8.4 | 13.3 |
 | supply power (mW) | 60 (tt) | 53.4 | | | |
-| largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.36 | 1.27 | 1.54 | 1.32 |
-| ring-down after a supply and input kick (dB) | -40 | -74.9 | -75.1 | -75.2 | -75.1 |
-| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.29 | | | |
-| input 1 dB compression, stretch (dBm) | -15 (tt) | -17.2, missed | | | |
+| largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.22 | 1.26 | 1.54 | 1.17 |
+| ring-down after a supply and input kick (dB) | -40 | -75.2 | -75.3 | -75.2 | -75.7 |
+| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.63 | | | |
+| input 1 dB compression, stretch (dBm) | -15 (tt) | -10.4 | | | |
 
-The stability figure is the worst of the differential output above 10 GHz, the common modes of the output and the interpolator, the VGA outputs and the four bias nodes, and a 0.2 to 10 GHz band over a 20 ns window. The early envelope that proves the chain alive was 10.2, 1.4, 24.3 and 4.7 mV at tt, slow_hot, fast_cold and slow_cold, against a 1 mV floor. With the source behind a 10 pF blocking capacitor, both trim nodes sat within 0.1 nV of 0 V at every corner.
+The two margins that the drawing was expected to eat, on the schematic (CI run of 819ed87, before the core was drawn) against the extracted core (this run):
 
-The compression stretch row is missed by 2.2 dB at the (31, 31) state, where the chain has about 19 dB of gain at tt. Which stage compresses first was not examined. The VGA block's phase spread over codes 1 to 31, with the block loaded by the top level's VGA transformer, is 4.8 to 17.2 degrees over the corners (17.2 at slow_hot), against its 2 degree block target. Calibration uses the measured vector of every code, so the binding rows do not depend on it, but a model that assumes a flat VGA phase would not hold.
+| row | limit | schematic | extracted |
+|---|---|---|---|
+| noise figure at slow_hot (dB) | 16 | 15.1 | 17.5, missed |
+| largest VCE at fast_cold, 1.98 V (V) | 1.6 | 1.54 | 1.54 |
+
+The drawn blocks, each in its own configuration at tt, slow_hot and fast_cold, from the same run:
+
+| block | DRC errors | LVS | area (um2) | wiring (fF) | row | limit | worst |
+|---|---|---|---|---|---|---|---|
+| vga_pair | 0 | match | VGA_AREA | VGA_WIRING | code steps that fail to raise the output | 0 | VGA_STEPS |
+| interp | 0 | match | INTERP_AREA | INTERP_WIRING | departure from 180 degrees when a select toggles (deg) | 5 | INTERP_SIGN |
+
+The planted layout fault (the b+ and b- quad collectors on the wrong output lines) was caught by LVS, and both circuit faults of the whole shifter were caught by their rows.
+
+The stability figure is the worst of the differential output above 10 GHz, the common modes of the output and the interpolator, the VGA outputs and the four bias nodes, and a 0.2 to 10 GHz band over a 20 ns window. The kick's response peaked at 370, 132, 578 and 233 mV at tt, slow_hot, fast_cold and slow_cold, against the 1 mV floor that proves the chain alive. With the source behind a 10 pF blocking capacitor, both trim nodes sat within 0.1 nV of 0 V at every corner.
+
+On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (42 dB on the schematic), so the lowest codes sit close to the leak, and the phase spread over codes 1 to 31 reads 51 to 83 degrees. The fit with an on-unit vector, an off-unit leak and a code-dependent tank leaves 0.7 degrees at tt. Calibration keeps the measured vector of every code, so the binding rows do not depend on the spread.
 
 ## Open items
 
-The pending list in signoff/pending holds each part that is not built yet: the phase, gain and noise model and its agreement row, the decoder with its Icarus bench, reset test and OpenROAD flow, the drawn vga_pair and interp, and the faults that come with those parts. Until the decoder exists, the table's serial order is fixed by the packer in the gibrot package (row 0 first, each row i_neg, q_neg, i_code and q_code most significant bit first, then vi and vq), and the decoder must unpack that order.
+The pending list in signoff/pending holds every unmet figure and every part not built yet, each with its reason.
 
-The varactor trim at fast_cold spans about 4.9 degrees either way, against about 5.8 degrees at tt. The nominal part calibrates near mid code (vi=3, vq=3 at tt), but mismatch moves the whole chain's I/Q skew by several degrees: the eight samples at tt needed up to six of the seven steps between the banks (vi=0, vq=6). All eight still met their rows, so the trim range is adequate but has little to spare.
+The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The drawn VGA's output carries about 87 fF of wiring, and its retuned tank gives about 3.5 dB less gain than the schematic's, so the VGA's own devices (about 68% of the output noise at slow_hot) count for more. The attempts recorded in the design notes (more bias, VGA or buffer current, other transformer ratios, other damping) reached 16.47 dB at best. The fix lies in the VGA's own noise or in more gain ahead of it.
+
+The whole `.ci/run` takes about CPU core-minutes of CPU with the extracted core in, against a budget of 120. An analysis of the whole shifter costs about 1.6 s on the extracted core against 0.5 s on the schematic, because each operating point needs about 450 iterations of gmin stepping, and the twelve shifter runs (four corners and eight mismatch samples at tt) take most of the time. The touch-up of the calibration now skips the code steps that provably cannot lower a state's error, which cut a shifter run from about 290 to about 235 analyses without changing any figure.
+
+The phase, gain and noise model with its agreement row, the decoder with its Icarus bench, reset test and OpenROAD flow, and the faults that come with the model and the logic are not built yet. Until the decoder exists, the table's serial order is fixed by the packer in the gibrot package (row 0 first, each row i_neg, q_neg, i_code and q_code most significant bit first, then vi and vq), and the decoder must unpack that order.
+
+The crossed corners (`make crossed`, results in the design notes) left two block targets missed. The bias block's stage currents sit 12.4% off PTAT at ss, -40 C and 1.98 V and 11.7% with fast passives and slow HBTs, against its 10% target. No binding row is judged at the crossings.
+
+The varactor trim is adequate but has little to spare: on the extracted core the eight mismatch samples at tt took up to six of the seven steps between the banks (vi=1, vq=7).

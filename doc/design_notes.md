@@ -116,3 +116,6 @@ On the extracted core the noise figure of the highest-gain state at slow_hot was
 | 132 ohm damping at the quad collectors | 17.84 | 4.3 |
 
 The last four attempts ran while the VGA layout was being revised for the dump decoupling, so their layouts are not all the same. None reached 16 dB. More current does not help, because the cascode devices' noise rises with their gain, so the fix lies in the VGA's noise itself (the cascode node capacitance and the bypass impedance of the signal bases) or in more gain ahead of it, and it stays open.
+
+## Interpolator sign row with a schematic neighbour
+The interpolator's own configuration first brought in the VGA pair as its schematic. Once the VGA transformers were retuned for the drawn VGA's output capacitance, the schematic VGA sat off tune, and the quadrant-sign departure rose to 13.4 degrees at fast_cold in the first clean-clone CI run, against 5, while the whole shifter with the extracted VGA gave 0.5 to 3.0 degrees. The configuration now includes the VGA pair's extracted netlist, which `make signoff` writes first with `signoff extract`, and the row reads 1.3 to 3.0 degrees.
