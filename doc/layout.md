@@ -20,7 +20,7 @@ The base pull-ups (3.5 kohm rppd, one per steering base) sit in a row along the 
 
 ### Output and input nets
 
-In each row the signal collectors join on a 0.5 um Metal3 line, and the four rows join on a TopMetal2 spine over the outer dummy column, fed at its middle, where outi leaves the block towards the VGA transformer beside it. The spine is thick and wide, about 0.5 pH per um. The collector current is spread along the rows and the spine, so the inductance seen from the feed is about a third of each line's, and the two halves of the spine share it. The dump collectors are joined the same way, 5.8 um from the outi lines, on a spine over the inner dummy column that leaves at the top edge. Even so, outi carries about 87 fF of wiring, most of it the fringe of the four row lines to the ground sheet and the substrate. The input bases join on a Metal4 grid fed from the coupling cap at the bottom edge, and each unit's cascode node stays inside its unit. The cascode nodes and the input base nets carry their schematic names as labels, so that the benches can probe them in the extracted netlist.
+In each row the signal collectors join on a 0.5 um Metal3 line, and the four rows join on a TopMetal2 spine over the outer dummy column, fed at its middle, where outi leaves the block towards the VGA transformer beside it. The spine is thick and wide, about 0.5 pH per um. The collector current is spread along the rows and the spine, so the inductance seen from the feed is about a third of each line's, and the two halves of the spine share it. The dump collectors are joined the same way, 5.8 um from the outi lines, on a spine over the inner dummy column that leaves at the top edge. Even so, outi carries about 87 fF of wiring, most of it the fringe of the four row lines to the ground sheet and the substrate. A grounded Metal3 shield runs between each outi row line and its dump row line, and each dump node has a 1 pF cap beside its spine, tied to the ground sheet, because a dump node that swings through its wire to vdd feeds the input to outi past the steering pairs. The input bases join on a Metal4 grid fed from the coupling cap at the bottom edge, and each unit's cascode node stays inside its unit. The cascode nodes and the input base nets carry their schematic names as labels, so that the benches can probe them in the extracted netlist.
 
 The VGA output tank is the VGA transformer's primary against the collector capacitance at outi, and the outi wire is part of that tank. Magic extracts capacitance only, so the wire's inductance is modelled at the top level as a coil between the block's outi port and the primary. The wiring capacitance and the wire together pulled the tank to about 60 GHz with the 30 pH primary, so the transformer was retuned on the extracted block to an 8 pH primary and a 150 pH secondary, which gives a flat 11 to 12 dB from 76 to 84 GHz into the interpolator pair at tt, about 3.5 dB under the schematic's. Every RF net and stub of each block is listed below with its drawn length and the inductance it implies.
 
@@ -28,9 +28,9 @@ The VGA output tank is the VGA transformer's primary against the collector capac
 
 The interpolator holds two Gilbert halves, I above and Q below, mirrored about the block's horizontal centre line, in 54.1 um by 66.4 um. In each half the four quad devices form one row (a+, b+, b-, a-), so the a side (a+ and a-) and the b side (b+ and b-) share one centroid, and the pair devices form the row next to it, each under the two quad devices whose emitters it feeds. All twelve devices are npn13G2 Nx=2. The four Metal3 collector columns run between the halves to two TopMetal2 lines, outp and outn, 2 um apart, which leave on the right edge towards the output transformer. Columns a+ and b- tap outp and columns b+ and a- tap outn, so both selects see the same output path length.
 
-The pair bases enter on the left edge at the pair rows. ip runs on Metal4 with in on Metal5 straight above it (and qp with qn below), and ip folds back beside itself so that both lines are 40 um long. The centre tap vb is decoupled by two 0.8 pF strips along the top and bottom edges, over the pull-ups, and reaches them from a pad on the left edge through a TopMetal2 spine. Each quad base has two 190 fF bypass caps, one stacked over each of its two devices, because one 380 fF cap over one end would reach the far device through about 25 pH and turn inductive at 80 GHz. Every RF path changes layer through via arrays, because one Via1 to Via4 cut is about 9 ohm.
+The pair bases enter on the left edge at the pair rows. ip runs on Metal4 with in on Metal5 straight above it (and qp with qn below), and ip folds back beside itself so that both lines are 40 um long. The centre tap vb is decoupled by two 0.8 pF strips along the top and bottom edges, over the pull-ups, and reaches them from a pad on the left edge through a TopMetal2 spine. Each quad base has two 190 fF bypass caps, one stacked over each of its two devices, because one 380 fF cap over one end would reach the far device through about 25 pH and turn inductive at 80 GHz. Every RF path changes layer through via arrays, because one Via1 to Via4 cut is about 9 ohm. The 100 ohm damping rppd sits between the outn and outp collector columns, next to the ground strap at the block's centre, so that it loads the quad collectors before the output lines.
 
-The outp and outn wires and the input lines add their inductance in series with the transformers, and they are modelled at the top level in the same way as outi.
+The outp and outn lines and the input lines add their inductance in series with the transformers, and they are modelled at the top level in the same way as outi. The output transformer was retuned around them to a 70 pH primary.
 
 ## RF nets and their inductance
 
