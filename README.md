@@ -68,7 +68,7 @@ Run the block benches once at the crossed corners (outside CI; the results are r
 make crossed
 ```
 
-Each command installs the pinned Python packages of requirements.txt first. They need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library, Magic and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
+`make typical`, `make test` and `make crossed` install the pinned Python packages of requirements.txt first. All of them need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library, Magic and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
 
 | configuration | kind | what it judges |
 |---|---|---|
