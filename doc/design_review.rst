@@ -160,7 +160,7 @@ The floor plan of the drawn core was read before drawing by a reviewer who had o
    * - G4
      - Capacitance-only extraction sees no wire inductance, so the extracted rows would pass with no spine, stub or return inductance at all.
      - rows could pass falsely
-     - Every RF net is tabulated with its drawn length and inductance, and the nets that leave the blocks (outi, outq, outp, outn) carry their wire's inductance as a coil at the top level. The stubs inside the blocks stay unmodelled and are listed with their estimates.
+     - Every RF net is tabulated with its drawn length and inductance, and the lines that end on a block port (outi, outq, the dump lines, the interpolator's inputs and outputs) carry their wire's inductance as a coil at the top level. The stubs inside the blocks stay unmodelled and are listed with their estimates.
      - the RF net table in the layout notes
    * - G5
      - The floor plan's settling time of the steering bases counted 31 units on one base and one time constant. The largest base (slice 4) holds 16 units, about 2.35 pF on 3.5 kohm, which settles to 1% in about 38 ns.
