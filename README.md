@@ -78,7 +78,7 @@ make crossed
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit d7be433 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents and the project's own rows of the pending list, which no run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. No figure comes from a model. The run took 1,326 s of wall time on 8 cores and 134 core-minutes of CPU (7,917 s user and 111 s system, from `/usr/bin/time` around `.ci/run`); 56 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit d7be433 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents and the wording of the pending list, which no run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. No figure comes from a model. The run took 1,326 s of wall time on 8 cores and 134 core-minutes of CPU (7,917 s user and 111 s system, from `/usr/bin/time` around `.ci/run`); 56 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
