@@ -30,7 +30,7 @@ The plan was reviewed before any circuit existed, and again from a second readin
    * - R4
      - Stability judged from an 80 GHz burst. A mode away from 80 GHz starts near -70 dB and passes while growing, and a dead chain passes as a ratio of two tiny numbers.
      - stability row passes falsely
-     - A broadband kick (a vdd step and a 2 ps edge at rfin), the ring measured high-passed above 10 GHz as late against early envelope, at the highest-gain state and one state a quadrant away. The run fails when the peak envelope of the kick's response, in the first 0.1 ns, is under 1 mV.
+     - A broadband kick (a vdd step and a 2 ps edge at rfin), the ring measured high-passed above 10 GHz as late against early envelope, at the highest-gain state and one state a quadrant away. The run fails when the early envelope is under 1 mV.
      - stability.ring_db at every corner, known-answer tests of the ring measure on a decaying, a growing and a dead output
    * - R5
      - The function figure as first written counted steps between 0 and 45 degrees. A correct circuit loaded with a reversed table scores 0, and a decoder that ignores its table scores 16.

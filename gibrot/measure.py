@@ -138,20 +138,17 @@ def window_levels(time, wave, kick, early, late, band_hz, step=0.25e-12):
 
 
 def ring_db(time, wave, kick, early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9),
-            band_hz=(10e9, None), floor=1e-3, alive=(0.0, 0.1e-9), step=0.25e-12):
+            band_hz=(10e9, None), floor=1e-3, step=0.25e-12):
     """Ring-down of an output after a kick, late envelope against early envelope.
 
-    Raises MeasureError when the peak envelope in the alive window, where the
-    kick's own response lies, is under floor: a dead chain gives no figure.
-    The early window sits after that response, so a small early level only
-    makes the figure stricter.
+    Raises MeasureError when the early envelope is under floor: a dead chain
+    gives no figure. The floor is judged after the kick's own first 0.1 ns,
+    because a kick passes straight through a dead chain as a short pulse of a
+    few mV.
     """
-    peak_level, _ = window_levels(time, wave, kick, alive, late, band_hz, step)
-    if peak_level < floor:
-        raise MeasureError(f"peak envelope {peak_level:.3g} V is under the {floor:g} V floor: the chain is dead")
     early_level, late_level = window_levels(time, wave, kick, early, late, band_hz, step)
-    if early_level <= 0:
-        raise MeasureError("the early envelope is zero, so no ring figure can be formed")
+    if early_level < floor:
+        raise MeasureError(f"early envelope {early_level:.3g} V is under the {floor:g} V floor: the chain is dead")
     return float(20 * np.log10(max(late_level, 1e-30) / early_level))
 
 

@@ -6,7 +6,7 @@ import sys
 from gibrot import decks, measure
 
 FAST = dict(early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9), band_hz=(10e9, None))
-ALIVE = (0.0, 0.1e-9)
+KICK_RESPONSE = (0.0, 0.1e-9)
 SLOW = dict(early=(0.5e-9, 2.5e-9), late=(18e-9, 20e-9), band_hz=(0.2e9, 10e9), step=2e-12)
 SIDE_REFERENCE = 1e-3
 
@@ -26,9 +26,9 @@ def rings(folder, name):
     difference = waves["outp"] - waves["outn"]
     figures["early_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, FAST["early"], FAST["late"],
                                                       FAST["band_hz"])[0]
-    figures["peak_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, ALIVE, FAST["late"],
+    figures["peak_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, KICK_RESPONSE, FAST["late"],
                                                      FAST["band_hz"])[0]
-    figures["diff"] = measure.ring_db(time, difference, decks.KICK, alive=ALIVE, **FAST)
+    figures["diff"] = measure.ring_db(time, difference, decks.KICK, **FAST)
     for label, wave in side_waves(waves).items():
         figures[label] = measure.ring_db_against(time, wave, decks.KICK, SIDE_REFERENCE, **FAST)
 

@@ -232,20 +232,22 @@ def kicked(tail, peak=0.12, freq=80e9, stop=2.2e-9):
     return time, pulse + slow
 
 
-def test_ring_alive_pulse_with_small_early_tail():
-    # the chain is alive though the early window holds well under 1 mV
-    time, wave = kicked(tail=2e-4, peak=0.02)
+def test_ring_kick_through_dead_chain_raises():
+    # a dead chain passes the kick straight through as a pulse of a few mV,
+    # with nothing left in the early window
+    time, wave = kicked(tail=0.0, peak=4e-3)
+    early, _ = measure.window_levels(time, wave, 0.0, (0.1e-9, 0.3e-9), (1.8e-9, 2.0e-9), (10e9, None))
+    assert early < 1e-4
+    with pytest.raises(measure.MeasureError):
+        measure.ring_db(time, wave, 0.0)
+
+
+def test_ring_live_chain_with_early_tail_in_either_size_order():
+    # a live chain keeps ringing into the early window and gives a figure
+    time, wave = kicked(tail=5e-3, peak=0.1)
     early, late = measure.window_levels(time, wave, 0.0, (0.1e-9, 0.3e-9), (1.8e-9, 2.0e-9), (10e9, None))
-    assert early < 1e-3
-    # the late window holds the tail alone, 1.8 ns into its 0.3 ns decay
-    assert late == pytest.approx(2e-4 * np.exp(-1.8 / 0.3), rel=0.1)
+    assert early > 1e-3
+    assert late == pytest.approx(5e-3 * np.exp(-1.8 / 0.3), rel=0.1)
     assert measure.ring_db(time, wave, 0.0) == pytest.approx(20 * np.log10(late / early), abs=1e-9)
-
-
-def test_ring_dead_pulse_raises_in_either_size_order():
-    time, wave = kicked(tail=2e-4, peak=5e-4)
-    with pytest.raises(measure.MeasureError):
-        measure.ring_db(time, wave, 0.0)
-    time, wave = kicked(tail=5e-4, peak=2e-4)
-    with pytest.raises(measure.MeasureError):
-        measure.ring_db(time, wave, 0.0)
+    time, wave = kicked(tail=0.1, peak=5e-3)
+    assert measure.ring_db(time, wave, 0.0) < -40

@@ -113,7 +113,7 @@ The drawn blocks, each in its own configuration at tt, slow_hot and fast_cold, f
 
 The planted layout fault (the b+ and b- quad collectors on the wrong output lines) was caught by LVS, and both circuit faults of the whole shifter were caught by their rows.
 
-The stability figure is the worst of the differential output above 10 GHz, the common modes of the output and the interpolator, the VGA outputs and the four bias nodes, and a 0.2 to 10 GHz band over a 20 ns window. The kick's response peaked at 370, 132, 578 and 233 mV at tt, slow_hot, fast_cold and slow_cold, against the 1 mV floor that proves the chain alive. With the source behind a 10 pF blocking capacitor, both trim nodes sat within 0.1 nV of 0 V at every corner.
+The stability figure is the worst of the differential output above 10 GHz, the common modes of the output and the interpolator, the VGA outputs and the four bias nodes, and a 0.2 to 10 GHz band over a 20 ns window. The early envelope that proves the chain alive was 72.7, 14.1, 169 and 53.1 mV at tt, slow_hot, fast_cold and slow_cold, against a 1 mV floor. With the source behind a 10 pF blocking capacitor, both trim nodes sat within 0.1 nV of 0 V at every corner.
 
 On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (42 dB on the schematic), so the lowest codes sit close to the leak, and the phase spread over codes 1 to 31 reads 51 to 83 degrees. The fit with an on-unit vector, an off-unit leak and a code-dependent tank leaves 0.7 degrees at tt. Calibration keeps the measured vector of every code, so the binding rows do not depend on the spread.
 

@@ -81,7 +81,7 @@ Each block bench ran once at four crossings of the specification's ranges, outsi
 Two blocks miss their own targets there, and both are listed as pending. The bias block's stage currents move about 12.5% between 1.62 V and 1.98 V, because the PTAT core's feed mirror and outputs see a drain and collector voltage that follows vdd, so at ss with 1.98 V they sit 12.4% above PTAT. With the passives fast and the HBTs slow the sheet-resistance cancellation of the bias core no longer holds (res at bcs alone moves the currents by -8.3% at 27 C, hbt at wcs alone by -3.2%), which gives 11.7%. The VGA phase spread misses at every crossing as at the project's corners, worst with slow HBTs and fast passives. No binding row is judged at these crossings, so each stays a recorded case of `make crossed`.
 
 ## Live chain judged dead at slow_hot
-With the smaller VGA bypass the stability bench stopped at slow_hot: the early envelope (0.1 to 0.3 ns after the kick) was 0.59 mV against the 1 mV floor that proves the chain alive, where it had been 1.4 mV. The chain was alive: its response to the kick peaked at 115 mV within 0.05 ns. The damped output tank ends that response by about 0.1 ns, so the early window holds only its tail, about 47 dB down. The floor now applies to the peak envelope in the first 0.1 ns, where the kick's response lies, and the early and late windows of the ring figure are unchanged. A small early level only makes the ring figure stricter.
+With the smaller VGA bypass and before the core was drawn, the stability bench stopped at slow_hot: the early envelope (0.1 to 0.3 ns after the kick) was 0.59 mV against the 1 mV floor that proves the chain alive, although the response peaked at 115 mV within 0.05 ns, because the damped output tank ended it by about 0.1 ns. The floor was moved for a while to the peak of the first 0.1 ns. A run with the reference current removed, so that the whole chain was dead, then showed a 4.2 mV peak there, which is the kick passing straight through, so that floor would have passed a dead chain. The floor is back on the early window, where the dead chain gave 0.03 mV. The drawn and retuned design keeps ringing into that window, with 14 to 169 mV over the corners, so it meets the original floor. The peak is still printed.
 
 ## Cascode nodes joined across the array
 The first drawing of vga_pair joined every unit's cascode node of a slice, because the schematic named one cascode node a slice. The links carried up to 103 fF (slice 4) and coupled 22 fF to outi in all, and on the extracted block the VGA bench read 2.0 dB of full-code gain against 15.1 dB on the schematic, 83 degrees of phase spread and a code 0 only 21 dB under full code. Each unit now has its own cascode node in the schematic and in the layout (about 3 fF each).

@@ -22,7 +22,7 @@ The base pull-ups (3.5 kohm rppd, one per steering base) sit in a row along the 
 
 In each row the signal collectors join on a 0.5 um Metal3 line, and the four rows join on a TopMetal2 spine over the outer dummy column, fed at its middle, where outi leaves the block towards the VGA transformer beside it. The spine is thick and wide, about 0.5 pH per um. The collector current is spread along the rows and the spine, so the inductance seen from the feed is about a third of each line's, and the two halves of the spine share it. The dump collectors are joined the same way, 5.8 um from the outi lines, on a spine over the inner dummy column that leaves at the top edge. Even so, outi carries about 87 fF of wiring, most of it the fringe of the four row lines to the ground sheet and the substrate. A grounded Metal3 shield runs between each outi row line and its dump row line, and each dump node has a 1 pF cap beside its spine, tied to the ground sheet, because a dump node that swings through its wire to vdd feeds the input to outi past the steering pairs. The input bases join on a Metal4 grid fed from the coupling cap at the bottom edge, and each unit's cascode node stays inside its unit. The cascode nodes and the input base nets carry their schematic names as labels, so that the benches can probe them in the extracted netlist.
 
-The VGA output tank is the VGA transformer's primary against the collector capacitance at outi, and the outi wire is part of that tank. Magic extracts capacitance only, so the wire's inductance is modelled at the top level as a coil between the block's outi port and the primary. The wiring capacitance and the wire together pulled the tank to about 60 GHz with the 30 pH primary, so the transformer was retuned on the extracted block to an 8 pH primary and a 150 pH secondary, which gives a flat 11 to 12 dB from 76 to 84 GHz into the interpolator pair at tt, about 3.5 dB under the schematic's. Every RF net and stub of each block is listed below with its drawn length and the inductance it implies.
+The VGA output tank is the VGA transformer's primary against the collector capacitance at outi, and the outi wire is part of that tank. Magic extracts capacitance only, so the wire's inductance is modelled at the top level as a coil between the block's outi port and the primary. The wiring capacitance and the wire together pulled the tank to about 60 GHz with the 30 pH primary, so the transformer was retuned on the extracted block by sweeping its primary and secondary at tt. An 8 pH primary and a 150 pH secondary gave 11.2, 11.7 and 10.9 dB at 76, 80 and 84 GHz into the interpolator pair, about 3.5 dB under the schematic's, and the design uses a 10 pH primary (12.5, 11.6 and 10.0 dB), which centres the tank lower so that the fast corner stays inside its band limit. Every RF net and stub of each block is listed below with its drawn length and the inductance it implies.
 
 ## Floor plan of interp
 
