@@ -78,7 +78,7 @@ make crossed
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit d7be433 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents and the wording of the pending list, which no run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. No figure comes from a model. The run took 1,326 s of wall time on 8 cores and 134 core-minutes of CPU (7,917 s user and 111 s system, from `/usr/bin/time` around `.ci/run`); 56 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 1b235e8 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents and the wording of the pending list, which no run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. No figure comes from a model. The run took 1,406 s of wall time on 8 cores and 142 core-minutes of CPU (8,374 s user and 136 s system, from `/usr/bin/time` around `.ci/run`); 56 known-answer tests passed. The run before it, of d7be433 with the same circuits, gave the same figures in 134 core-minutes. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
@@ -123,7 +123,7 @@ The pending list in signoff/pending holds every unmet figure and every part not 
 
 The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The drawn VGA's output carries about 87 fF of wiring, and its retuned tank gives about 3.5 dB less gain than the schematic's, so the VGA's own devices (about 68% of the output noise at slow_hot) count for more. The attempts recorded in the design notes (more bias, VGA or buffer current, other transformer ratios, other damping) reached 16.47 dB at best. The fix lies in the VGA's own noise or in more gain ahead of it.
 
-The whole `.ci/run` took 134 core-minutes of CPU with the extracted core in, against a budget of 120, so it is listed as open. On a 2-core machine that is still about 70 minutes of wall time, inside the 120 minutes that a CI run may take. An analysis of the whole shifter costs about 1.6 s on the extracted core against 0.5 s on the schematic, because each operating point needs about 450 iterations of gmin stepping, and the twelve shifter runs (four corners and eight mismatch samples at tt) take most of the time. The touch-up of the calibration now skips the code steps that provably cannot lower a state's error, which cut a shifter run from about 290 to about 235 analyses without changing any figure.
+The whole `.ci/run` took 142 core-minutes of CPU with the extracted core in (134 in the run before, with the same circuits), against a budget of 120, so it is listed as open. On a 2-core machine that is still about 71 minutes of wall time, inside the 120 minutes that a CI run may take. An analysis of the whole shifter costs about 1.6 s on the extracted core against 0.5 s on the schematic, because each operating point needs about 450 iterations of gmin stepping, and the twelve shifter runs (four corners and eight mismatch samples at tt) take most of the time. The touch-up of the calibration now skips the code steps that provably cannot lower a state's error, which cut a shifter run from about 290 to about 235 analyses without changing any figure.
 
 The phase, gain and noise model with its agreement row, the decoder with its Icarus bench, reset test and OpenROAD flow, and the faults that come with the model and the logic are not built yet. Until the decoder exists, the table's serial order is fixed by the packer in the gibrot package (row 0 first, each row i_neg, q_neg, i_code and q_code most significant bit first, then vi and vq), and the decoder must unpack that order.
 
