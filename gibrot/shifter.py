@@ -15,6 +15,15 @@ BAND = np.arange(76e9, 84.5e9, 1e9)
 CAL_VDD, CAL_VDDD, CAL_TEMP = 1.8, 1.2, 27.0
 SOURCE_OHM = 50.0
 
+# operating point ladders
+# Fixed gmin stepping in ten decades needs about half the iterations of the
+# dynamic stepping at tt, but it does not converge at every corner. It is tried
+# on the first analysis of a run and kept only where it converges to the same
+# output as the dynamic ladder.
+FIXED_LADDER = "optran 0 10 0 0 1n 0"
+DYNAMIC_LADDER = "optran 0 1 1 100n 10u 0"
+SAME_OUTPUT = 1e-5
+
 
 def environment(name):
     value = os.environ.get(name)
@@ -67,6 +76,8 @@ class Bench:
         self.session.load(path)
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.runs = 0
+        self.ladder = None
+        self.fallbacks = 0
 
     def condition(self, vdd, vddd, temp):
         """Supplies and temperature; reset keeps the sample's mismatch draw."""
@@ -80,13 +91,45 @@ class Bench:
         for port, level in table.logic_levels(row, vi, vq).items():
             self.session.command(f"alter vl_{port} dc={level * self.vddd}")
 
+    def analyse(self, command):
+        """One analysis, on the cheaper operating point ladder where it holds."""
+        if self.ladder is None:
+            self.ladder = self.choose_ladder(command)
+        self.session.command(self.ladder)
+        try:
+            self.session.command(command)
+        except SpiceError:
+            if self.ladder == DYNAMIC_LADDER:
+                raise
+
+            # fall back for the rest of the run
+            self.fallbacks += 1
+            self.ladder = DYNAMIC_LADDER
+            self.session.command(self.ladder)
+            self.session.command(command)
+
+    def choose_ladder(self, command):
+        """The fixed ladder where it converges and agrees with the dynamic one."""
+        self.session.command(DYNAMIC_LADDER)
+        self.session.command(command)
+        reference = self.session.vector("outp") - self.session.vector("outn")
+        self.session.command(FIXED_LADDER)
+        try:
+            self.session.command(command)
+        except SpiceError:
+            return DYNAMIC_LADDER
+        output = self.session.vector("outp") - self.session.vector("outn")
+        if np.max(np.abs(output - reference)) > SAME_OUTPUT * np.max(np.abs(reference)):
+            return DYNAMIC_LADDER
+        return FIXED_LADDER
+
     def ac(self, row, vi, vq, freqs):
         self.state(row, vi, vq)
         self.session.command("destroy all")
         if len(freqs) == 1:
-            self.session.command(f"ac lin 1 {freqs[0]} {freqs[0]}")
+            self.analyse(f"ac lin 1 {freqs[0]} {freqs[0]}")
         else:
-            self.session.command(f"ac lin {len(freqs)} {freqs[0]} {freqs[-1]}")
+            self.analyse(f"ac lin {len(freqs)} {freqs[0]} {freqs[-1]}")
         self.runs += 1
         output = self.session.vector("outp") - self.session.vector("outn")
         return output, self.session.vector("port")
@@ -96,7 +139,7 @@ class Bench:
 
     def noise_figure(self, row, vi, vq):
         output, _ = self.ac(row, vi, vq, [CAL_FREQ])
-        self.session.command(f"noise v(outp,outn) vsource lin 1 {CAL_FREQ} {CAL_FREQ}")
+        self.analyse(f"noise v(outp,outn) vsource lin 1 {CAL_FREQ} {CAL_FREQ}")
         density = self.session.vector("onoise_spectrum")[0] ** 2
         return measure.noise_figure_db(density, output[0], SOURCE_OHM)
 
@@ -171,7 +214,8 @@ def main():
         log(f"evaluating at {vdd} V, {temp:g} C")
         bench.condition(vdd, vddd, temp)
         figures, _ = evaluate(bench, calibrated, log)
-        log(f"{bench.runs} analyses")
+        ladder = "fixed" if bench.ladder == FIXED_LADDER else "dynamic"
+        log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks")
         figures["analyses"] = bench.runs
     except (SpiceError, measure.MeasureError, calibrate.CalibrationError) as error:
         raise SystemExit(f"shifter bench: {error}")
