@@ -9,7 +9,7 @@ CROSSED = corners/crossed.toml
 CROSSED_CORNERS = slow_cold_high fast_hot_low rc_slow_hbt_fast rc_fast_hbt_slow
 BLOCK_BENCHES = hybrid buffer vga interp bias bitdrv
 
-.PHONY: typical test decks check-decks pytest signoff packages crossed layout pictures
+.PHONY: typical test decks check-decks cases check-cases decoder flow pytest signoff packages crossed layout pictures
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:
@@ -36,7 +36,19 @@ typical: packages layout
 
 # Generated decks, known-answer tests, then the whole sign-off
 test: packages
-	$(MAKE) layout check-decks pytest signoff
+	$(MAKE) layout check-decks check-cases pytest signoff
+
+# Rewrite the decoder's test cases in tests/cases
+cases:
+	$(PYTHON) -m gibrot.cases
+
+# Fail when the committed cases differ from what the generator writes now
+check-cases: cases
+	git diff --exit-code -- tests/cases
+
+# Decoder testbench and reset test in Icarus
+decoder:
+	sh benches/decoder.sh
 
 # Rewrite the generated bench decks
 decks:
