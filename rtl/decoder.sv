@@ -44,6 +44,7 @@ module decoder (
     logic [TABLE_BITS-1:0] table_bits;
     logic [3:0] state;
     logic [ROW_BITS-1:0] row;
+    logic [ROW_BITS-1:0] rows [STATES];
 
     // Shift the table, first bit towards sdo
     always_ff @(posedge clk or negedge rst_n)
@@ -62,7 +63,10 @@ module decoder (
             state <= phase;
 
     // Select the addressed row
-    assign row = table_bits[TABLE_BITS-1 - ROW_BITS*state -: ROW_BITS];
+    for (genvar k = 0; k < STATES; k++)
+        assign rows[k] = table_bits[TABLE_BITS-1 - ROW_BITS*k -: ROW_BITS];
+
+    assign row = rows[state];
 
     // Register the outputs, held during a load
     always_ff @(posedge clk or negedge rst_n)
