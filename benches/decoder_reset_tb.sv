@@ -56,7 +56,7 @@ module decoder_reset_tb;
             #5 sample("after reset");
         end
 
-        $display("decoder_reset_tb: outputs {ineg, qneg, ic, qc, vi, vq, sdo} = %b after %0d samples", outputs, samples);
+        $display("decoder_reset_tb: outputs {ineg, qneg, ic, qc, vi, vq, sdo} read %b after %0d samples", outputs, samples);
         reset_unknowns = $countones(unknown);
         $display("reset_unknowns = %0d", reset_unknowns);
         $finish;

@@ -109,10 +109,10 @@ module decoder_tb;
         .sdo(far_model_sdo), .levels(far_model_levels)
     );
 
-    task automatic mismatch(input string what, input logic [18:0] seen, input logic [18:0] wanted);
+    task automatic mismatch(input string what, input string seen, input string wanted);
         failures++;
         if (reported < 20)
-            $display("decoder_tb: %0t ns: %s is %b, expected %b", $time, what, seen, wanted);
+            $display("decoder_tb: at %0d ns %s is %s, expected %s", $time, what, seen, wanted);
         reported++;
     endtask
 
@@ -120,9 +120,11 @@ module decoder_tb;
     always @(negedge clk) begin
         comparisons++;
         if ({near_levels, near_sdo} !== {near_model_levels, near_model_sdo})
-            mismatch("near {levels, sdo}", {near_levels, near_sdo}, {near_model_levels, near_model_sdo});
+            mismatch("near {levels, sdo}",
+                     $sformatf("%b", {near_levels, near_sdo}), $sformatf("%b", {near_model_levels, near_model_sdo}));
         if ({far_levels, far_sdo} !== {far_model_levels, far_model_sdo})
-            mismatch("far {levels, sdo}", {far_levels, far_sdo}, {far_model_levels, far_model_sdo});
+            mismatch("far {levels, sdo}",
+                     $sformatf("%b", {far_levels, far_sdo}), $sformatf("%b", {far_model_levels, far_model_sdo}));
     end
 
     // Outputs must hold while a table loads
@@ -132,9 +134,11 @@ module decoder_tb;
     always @(negedge clk)
         if (holding) begin
             if (near_levels !== held_near)
-                mismatch("near outputs during load", near_levels, held_near);
+                mismatch("near outputs during load",
+                         $sformatf("%b", near_levels), $sformatf("%b", held_near));
             if (far_levels !== held_far)
-                mismatch("far outputs during load", far_levels, held_far);
+                mismatch("far outputs during load",
+                         $sformatf("%b", far_levels), $sformatf("%b", held_far));
         end
 
     // Read a stream file and return its length
@@ -219,14 +223,18 @@ module decoder_tb;
         for (int state = 0; state < STATES; state++) begin
             command(state);
             if (near_levels !== expected_near[state])
-                mismatch($sformatf("near outputs at phase %0d", state), near_levels, expected_near[state]);
+                mismatch($sformatf("near outputs at phase %0d", state),
+                         $sformatf("%b", near_levels), $sformatf("%b", expected_near[state]));
             if (near_model_levels !== expected_near[state])
-                mismatch($sformatf("near model at phase %0d", state), near_model_levels, expected_near[state]);
+                mismatch($sformatf("near model at phase %0d", state),
+                         $sformatf("%b", near_model_levels), $sformatf("%b", expected_near[state]));
             if (far_name != "") begin
                 if (far_levels !== expected_far[state])
-                    mismatch($sformatf("far outputs at phase %0d", state), far_levels, expected_far[state]);
+                    mismatch($sformatf("far outputs at phase %0d", state),
+                             $sformatf("%b", far_levels), $sformatf("%b", expected_far[state]));
                 if (far_model_levels !== expected_far[state])
-                    mismatch($sformatf("far model at phase %0d", state), far_model_levels, expected_far[state]);
+                    mismatch($sformatf("far model at phase %0d", state),
+                             $sformatf("%b", far_model_levels), $sformatf("%b", expected_far[state]));
             end
         end
     endtask
@@ -248,7 +256,7 @@ module decoder_tb;
         rst_n = 1;
         step_states("reset_levels.mem", "reset_levels.mem");
 
-        $display("decoder_tb: case C1, vi = 6 and vq = 1");
+        $display("decoder_tb: case C1, varactor codes vi 6 and vq 1");
         count = read_stream("c1_table.mem");
         if (count != TABLE_BITS)
             $fatal(1, "decoder_tb: c1_table.mem has %0d bits", count);
@@ -269,9 +277,11 @@ module decoder_tb;
         read_levels("hold_levels.mem", 0);
         read_levels("c1_levels.mem", 1);
         if (near_levels !== expected_near[5])
-            mismatch("near outputs after load at phase 5", near_levels, expected_near[5]);
+            mismatch("near outputs after load at phase 5",
+                     $sformatf("%b", near_levels), $sformatf("%b", expected_near[5]));
         if (far_levels !== expected_far[5])
-            mismatch("far outputs after load at phase 5", far_levels, expected_far[5]);
+            mismatch("far outputs after load at phase 5",
+                     $sformatf("%b", far_levels), $sformatf("%b", expected_far[5]));
         step_states("hold_levels.mem", "c1_levels.mem");
 
         $display("decoder_tb: short load");
