@@ -50,6 +50,10 @@ check-cases: cases
 decoder:
 	sh benches/decoder.sh
 
+# Decoder through the stock OpenROAD flow in build/flow, with its slack and violations
+flow:
+	$(PYTHON) -m gibrot.flow
+
 # Rewrite the generated bench decks
 decks:
 	$(PYTHON) -m gibrot.decks
