@@ -9,17 +9,17 @@ from gibrot import calibrate, measure, table
 from gibrot.session import Session, SpiceError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 CAL_FREQ = 80e9
 BAND = np.arange(76e9, 84.5e9, 1e9)
 CAL_VDD, CAL_VDDD, CAL_TEMP = 1.8, 1.2, 27.0
 SOURCE_OHM = 50.0
+DRIVER_OHM = 1e3
 
 # operating point ladders
-# Fixed gmin stepping in ten decades needs about half the iterations of the
-# dynamic stepping at tt, but it does not converge at every corner. It is tried
-# on the first analysis of a run and kept only where it converges to the same
-# output as the dynamic ladder.
+# Fixed gmin stepping in ten decades can need fewer iterations than the dynamic
+# stepping, but it does not converge at every corner. Both are tried on the
+# first analysis of a run, and the fixed one is kept only where it converges to
+# the same output in fewer iterations.
 FIXED_LADDER = "optran 0 10 0 0 1n 0"
 DYNAMIC_LADDER = "optran 0 1 1 100n 10u 0"
 SAME_OUTPUT = 1e-5
@@ -37,7 +37,6 @@ def netlist(header, cells, blocking=False):
     lines = ["* Gibrot shifter bench",
              f".include {header}",
              f".include {cells}",
-             f".include {os.path.join(os.environ['PDK_ROOT'], STDCELLS)}",
              f".include {os.path.join(ROOT, 'cells', 'shifter.sp')}",
              # Newton from the zero start never converges on this circuit, so go
              # straight to gmin stepping; the solution is the same, in a third of the time.
@@ -55,8 +54,12 @@ def netlist(header, cells, blocking=False):
     ports = " ".join(table.LOGIC_PORTS)
     lines += [f"xdut rfin outp outn outct vdd vddd iref 0 {ports} shifter",
               "xload outp outn outct vcc 0 mixer_gm"]
+    # Drive each logic input through a driver's output resistance. The inputs
+    # are static in every AC analysis and the bit drivers' gates draw no DC
+    # current, so a kit buffer here would set the same levels, but its four
+    # PSP devices per input took 60% of each operating point's time.
     for port in table.LOGIC_PORTS:
-        lines += [f"vl_{port} l_{port} 0 dc 0", f"xl_{port} {port} l_{port} vddd 0 sg13g2_buf_1"]
+        lines += [f"vl_{port} l_{port} 0 dc 0", f"rl_{port} l_{port} {port} {DRIVER_OHM}"]
     # resistor noise probe
     lines += ["vprobe probe_source 0 dc 0 ac 1",
               "rprobe probe_source probe 1k noisy=0",
@@ -109,19 +112,32 @@ class Bench:
             self.session.command(command)
 
     def choose_ladder(self, command):
-        """The fixed ladder where it converges and agrees with the dynamic one."""
+        """The fixed ladder where it agrees with the dynamic one and is cheaper."""
         self.session.command(DYNAMIC_LADDER)
+        start = self.iterations()
         self.session.command(command)
+        dynamic_cost = self.iterations() - start
         reference = self.session.vector("outp") - self.session.vector("outn")
+
         self.session.command(FIXED_LADDER)
+        start = self.iterations()
         try:
             self.session.command(command)
         except SpiceError:
             return DYNAMIC_LADDER
+        fixed_cost = self.iterations() - start
         output = self.session.vector("outp") - self.session.vector("outn")
         if np.max(np.abs(output - reference)) > SAME_OUTPUT * np.max(np.abs(reference)):
             return DYNAMIC_LADDER
-        return FIXED_LADDER
+        return FIXED_LADDER if fixed_cost < dynamic_cost else DYNAMIC_LADDER
+
+    def iterations(self):
+        """Newton iterations of this session so far."""
+        self.session.command("rusage totiter")
+        for line in reversed(self.session.lines):
+            if line.strip().startswith("Total iterations"):
+                return int(line.split("=")[1])
+        raise SpiceError("ngspice printed no iteration count")
 
     def ac(self, row, vi, vq, freqs):
         self.state(row, vi, vq)
