@@ -153,11 +153,19 @@ class Bench:
     def output(self, row, vi, vq):
         return self.ac(row, vi, vq, [CAL_FREQ])[0][0]
 
+    def noise_figures(self, row, vi, vq, freqs=BAND):
+        """Noise figure of one state at each frequency of the band."""
+        output, _ = self.ac(row, vi, vq, freqs)
+        self.analyse(f"noise v(outp,outn) vsource lin {len(freqs)} {freqs[0]} {freqs[-1]}")
+        # step back from the integrated noise to the spectrum
+        self.session.command("setplot previous")
+        density = self.session.vector("onoise_spectrum") ** 2
+        if len(density) != len(freqs):
+            raise SpiceError(f"noise gave {len(density)} points for {len(freqs)} frequencies")
+        return np.array([measure.noise_figure_db(density[k], output[k], SOURCE_OHM) for k in range(len(freqs))])
+
     def noise_figure(self, row, vi, vq):
-        output, _ = self.ac(row, vi, vq, [CAL_FREQ])
-        self.analyse(f"noise v(outp,outn) vsource lin 1 {CAL_FREQ} {CAL_FREQ}")
-        density = self.session.vector("onoise_spectrum")[0] ** 2
-        return measure.noise_figure_db(density, output[0], SOURCE_OHM)
+        return float(self.noise_figures(row, vi, vq, [CAL_FREQ])[0])
 
     def resistor_noise_ratio(self):
         """Noise of a lone 1 kohm-class rppd against 4kTR, which must be near 1."""
@@ -172,7 +180,18 @@ class Bench:
         return density / expected
 
 
-def evaluate(bench, calibrated, log):
+def write_record(path, responses, ports, noise):
+    """Band responses of every state, for the datasheet's plots."""
+    with open(path, "w") as record:
+        record.write("# state freq_hz output_re output_im port_re port_im nf_db_of_strongest_state\n")
+        for state in range(responses.shape[0]):
+            for index, freq in enumerate(BAND):
+                output, port = responses[state, index], ports[state, index]
+                record.write(f"{state} {freq:.6g} {output.real:.8g} {output.imag:.8g} "
+                             f"{port.real:.8g} {port.imag:.8g} {noise[index]:.5g}\n")
+
+
+def evaluate(bench, calibrated, log, record=None):
     """Figures of a calibrated table at the bench's present conditions."""
     responses, ports = [], []
     for row in calibrated.rows:
@@ -186,13 +205,16 @@ def evaluate(bench, calibrated, log):
         log(f"  {freq / 1e9:.0f} GHz: phase rms {measure.phase_rms_deg(responses[:, index], targets):.2f} deg")
     gains = measure.gain_db(responses[:, center])
     strongest = calibrated.rows[int(np.argmax(gains))]
+    noise = bench.noise_figures(strongest, calibrated.vi, calibrated.vq)
+    if record:
+        write_record(record, responses, ports, noise)
     figures = {
         "phase_rms_deg": measure.phase_rms_deg(responses[:, center], targets),
         "phase_rms_band_deg": measure.phase_rms_band_worst_deg(responses, targets),
         "gain_rms_db": measure.gain_rms_db(responses[:, center]),
         "gain_mean_db": float(gains.mean()),
         "s11_worst_db": measure.s11_worst_db(ports),
-        "nf_db": bench.noise_figure(strongest, calibrated.vi, calibrated.vq),
+        "nf_db": float(noise[center]),
     }
     errors = measure.phase_errors_deg(responses[:, center], targets)
     for state in range(table.STATES):
@@ -229,7 +251,7 @@ def main():
         # evaluate at the corner
         log(f"evaluating at {vdd} V, {temp:g} C")
         bench.condition(vdd, vddd, temp)
-        figures, _ = evaluate(bench, calibrated, log)
+        figures, _ = evaluate(bench, calibrated, log, os.path.join(folder, "band.txt"))
         ladder = "fixed" if bench.ladder == FIXED_LADDER else "dynamic"
         log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks")
         figures["analyses"] = bench.runs
