@@ -30,6 +30,13 @@ pictures: layout
 		klayout -zz -rd gds=build/layout/$$cell.gds -rd png=doc/$${cell}_layout.png -r layout/png.py || exit 1; \
 	done
 
+# Datasheet plots: one shifter run at each corner, recorded in build/plots
+plots: packages layout
+	signoff extract signoff/vga_pair.toml vga_pair
+	# The run exits non-zero while a row is missed, and the plots need only its records.
+	signoff sim $(CONFIG) shifter --corner tt,slow_hot,fast_cold,slow_cold --samples 0 -j 4 --out build/plots || true
+	$(PYTHON) -m gibrot.plots build/plots doc
+
 # Calibrate and evaluate the sixteen states at 80 GHz, typical corner
 typical: packages layout
 	signoff sim $(CONFIG) shifter --corner tt --samples 0
