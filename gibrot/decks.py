@@ -45,23 +45,6 @@ def set_state(row, vi, vq):
             for port, bit in table.logic_levels(row, vi, vq).items()]
 
 
-def function_deck():
-    loaded = table.uncalibrated()
-    lines = preamble("Gibrot function bench", "dc 0 ac 1", blocking=True)
-    lines += ["", ".control", "op", "let vlogic_level = v(vddd)", 'set vlogic = "$&vlogic_level"']
-    for state, row in enumerate(loaded.rows):
-        lines += ["", f"* state {state}"] + set_state(row, loaded.vi, loaded.vq)
-        lines += ["ac lin 1 80e9 80e9",
-                  "let out = v(outp) - v(outn)",
-                  "let state_phase = 180 / pi * ph(out)",
-                  "let state_gain = db(mag(out) / 0.5)",
-                  f"echo \"phase_state{state} = $&state_phase\"",
-                  f"echo \"gain_state{state} = $&state_gain\"",
-                  "destroy all"]
-    lines += [".endc", ".end"]
-    return lines
-
-
 def _instances(path):
     """Subcircuit bodies of a SPICE file: name to (ports, instance lines)."""
     text = re.sub(r"\n\+", " ", open(path).read())
@@ -248,7 +231,6 @@ def write(name, lines):
 
 
 def main():
-    write("function.sp", function_deck())
     write("stability.sp", stability_deck())
     write("compression.sp", compression_deck())
     write("swing.sp", swing_deck())

@@ -161,17 +161,22 @@ def ring_db_against(time, wave, kick, reference, early=(0.1e-9, 0.3e-9), late=(1
     return float(20 * np.log10(max(late_level, 1e-30) / max(early_level, reference)))
 
 
-def states_in_order(measured_deg, table_deg):
+def states_in_order(measured_deg, table_deg, passed=None):
     """Steps between consecutive commands that move the way the loaded table does.
 
     A step counts when the measured phase moves by between 0 and 45 degrees in
     the direction of the table's own step between the same two commands. The
-    step from the last command back to the first is included.
+    step from the last command back to the first is included. With passed, a
+    step counts only when both of its states passed their own checks.
     """
     measured = _finite("measured phases", measured_deg)
     table = _finite("table phases", table_deg, measured.size)
     if measured.ndim != 1 or measured.size < 2:
         raise MeasureError("phases must be a list of at least two states")
+    if passed is None:
+        passed = [True] * measured.size
+    if len(passed) != measured.size or not all(isinstance(flag, (bool, np.bool_)) for flag in passed):
+        raise MeasureError(f"passed must hold one true or false for each of the {measured.size} states")
     count = 0
     for index in range(measured.size):
         following = (index + 1) % measured.size
@@ -179,7 +184,7 @@ def states_in_order(measured_deg, table_deg):
         if intended == 0 or abs(intended) >= 180:
             raise MeasureError(f"the table gives no direction between states {index} and {following}")
         moved = wrap_deg(measured[following] - measured[index]) * np.sign(intended)
-        if 0 < moved < 45:
+        if 0 < moved < 45 and passed[index] and passed[following]:
             count += 1
     return count
 

@@ -160,6 +160,24 @@ def test_states_in_order_counts_each_bad_step():
     assert measure.states_in_order(stuck, ORDERED) == 0
 
 
+def test_states_in_order_drops_steps_of_failed_states():
+    passed = [True] * 16
+    passed[3] = False
+    # state 3 ends two steps, 2 to 3 and 3 to 4
+    assert measure.states_in_order(ORDERED + 5, ORDERED, passed) == 14
+    passed[0] = False
+    # state 0 ends the step from 15 back to 0 and the step 0 to 1
+    assert measure.states_in_order(ORDERED + 5, ORDERED, passed) == 12
+    assert measure.states_in_order(ORDERED + 5, ORDERED, [False] * 16) == 0
+
+
+def test_states_in_order_rejects_garbled_checks():
+    with pytest.raises(measure.MeasureError):
+        measure.states_in_order(ORDERED, ORDERED, [True] * 15)
+    with pytest.raises(measure.MeasureError):
+        measure.states_in_order(ORDERED, ORDERED, [1] * 16)
+
+
 def test_states_in_order_rejects_garbled_input():
     with pytest.raises(measure.MeasureError):
         measure.states_in_order(ORDERED[:15], ORDERED)

@@ -119,3 +119,10 @@ The last four attempts ran while the VGA layout was being revised for the dump d
 
 ## Interpolator sign row with a schematic neighbour
 The interpolator's own configuration first brought in the VGA pair as its schematic. Once the VGA transformers were retuned for the drawn VGA's output capacitance, the schematic VGA sat off tune, and the quadrant-sign departure rose to 13.4 degrees at fast_cold in the first clean-clone CI run, against 5, while the whole shifter with the extracted VGA gave 0.5 to 3.0 degrees. The configuration now includes the VGA pair's extracted netlist, which `make signoff` writes first with `signoff extract`, and the row reads 1.3 to 3.0 degrees.
+
+## Decoder co-simulation cut back behind Icarus
+The first function runs with the decoder in Icarus printed "time reversal" from the Icarus bridge and then stopped with "timestep too small" in the bias block. A decoder output that falls inside an analog step already taken makes the co-simulation model cut that step back, and ngspice then retried from a point earlier than the time Icarus had reached, which Icarus cannot undo. Delaying the decoder's outputs by 8 ns, longer than a 5 ns longest step, removed the reversals at tt, but at slow_hot the run still stopped with "timestep too small" on the first output change after reset. The same stop came with a plain digital source in place of the decoder, for every bridge edge from 0.1 to 0.5 ns and every one of six stop times tried, while the same edges from a piecewise-linear source passed. A 1 ns bridge edge passed too, but it is no flip-flop's edge. The stop came whenever a bridge output changed right after a long analog step. A source that only adds breakpoints a short time ahead of the change cured it.
+
+The bench now writes vmarks, a source that steps at each rising clock edge of the commands and drives only a resistor. The analog solver lands on each of those edges, so the decoder sees the edge at the current analog time, its outputs follow 0.3 ns later while the steps are short, and nothing is cut back. The serial load has no marks and runs with 20 ns steps, because the outputs hold during it. With this the run passed at tt, slow_hot, fast_cold and slow_cold without a bridge error.
+
+The bases are read about 70 ns after the outputs change. In a tt run that read them 62 ns after the change, every base was within 0.14 mV of its value in a run with 300 ns dwells, against the 0.35 V between on and off.
