@@ -226,11 +226,25 @@ def input_p1db_dbm(input_dbm, gains_db):
 
 
 def read_wrdata(path, names):
-    """Columns of an ngspice wrdata file: time, then one wave per name."""
+    """Columns of an ngspice wrdata file: time, then one wave per name.
+
+    A header line, as wr_vecnames writes it, must name the same vectors in the
+    same order.
+    """
     try:
-        data = np.loadtxt(path, ndmin=2)
+        with open(path) as source:
+            lines = source.read().splitlines()
+        first = lines[0].split() if lines else []
+        header = bool(first) and not first[0][0].isdigit() and first[0][0] not in "+-."
+        if len(lines) < 1 + header:
+            raise ValueError("it holds no data")
+        data = np.loadtxt(lines[1:] if header else lines, ndmin=2)
     except (OSError, ValueError) as error:
         raise MeasureError(f"cannot read {path}: {error}")
+    if header:
+        written = [word[2:-1] if word.lower().startswith("v(") else word for word in first[1::2]]
+        if [word.lower() for word in written] != [name.lower() for name in names]:
+            raise MeasureError(f"{path} holds {' '.join(written)}, not {' '.join(names)}")
     if data.shape[1] != 2 * len(names):
         raise MeasureError(f"{path} has {data.shape[1]} columns, {2 * len(names)} expected")
     waves = {name: data[:, 2 * index + 1] for index, name in enumerate(names)}

@@ -3,8 +3,12 @@
 import os
 import sys
 
-from gibrot import decks, measure
+from gibrot import measure
 
+# Nodes that benches/stability.sp writes, in its order, and the time of its kick
+WATCHED = ["outp", "outn", "xbench.xdut.int_op", "xbench.xdut.int_on", "xbench.xdut.vga_i", "xbench.xdut.vga_q",
+           "xbench.xdut.vb_buf", "xbench.xdut.vb_vga", "xbench.xdut.vb_int", "xbench.xdut.ntail"]
+KICK = 50e-12
 FAST = dict(early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9), band_hz=(10e9, None))
 KICK_RESPONSE = (0.0, 0.1e-9)
 SLOW = dict(early=(0.5e-9, 2.5e-9), late=(18e-9, 20e-9), band_hz=(0.2e9, 10e9), step=2e-12)
@@ -14,31 +18,31 @@ SIDE_REFERENCE = 1e-3
 def side_waves(waves):
     """Common modes, the interpolator output, the VGA outputs and the bias nodes."""
     side = {"out_cm": (waves["outp"] + waves["outn"]) / 2,
-            "interp_cm": (waves["xdut.int_op"] + waves["xdut.int_on"]) / 2,
-            "interp_diff": waves["xdut.int_op"] - waves["xdut.int_on"]}
-    return side | {node.split(".")[-1]: waves[node] for node in decks.WATCHED[4:]}
+            "interp_cm": (waves["xbench.xdut.int_op"] + waves["xbench.xdut.int_on"]) / 2,
+            "interp_diff": waves["xbench.xdut.int_op"] - waves["xbench.xdut.int_on"]}
+    return side | {node.split(".")[-1]: waves[node] for node in WATCHED[4:]}
 
 
 def rings(folder, name):
     """Ring figures of one state: the main output first, then every side node."""
     figures = {}
-    time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_fast.txt"), decks.WATCHED)
+    time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_fast.txt"), WATCHED)
     difference = waves["outp"] - waves["outn"]
-    figures["early_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, FAST["early"], FAST["late"],
+    figures["early_mv"] = 1e3 * measure.window_levels(time, difference, KICK, FAST["early"], FAST["late"],
                                                       FAST["band_hz"])[0]
-    figures["peak_mv"] = 1e3 * measure.window_levels(time, difference, decks.KICK, KICK_RESPONSE, FAST["late"],
+    figures["peak_mv"] = 1e3 * measure.window_levels(time, difference, KICK, KICK_RESPONSE, FAST["late"],
                                                      FAST["band_hz"])[0]
-    figures["diff"] = measure.ring_db(time, difference, decks.KICK, **FAST)
+    figures["diff"] = measure.ring_db(time, difference, KICK, **FAST)
     for label, wave in side_waves(waves).items():
-        figures[label] = measure.ring_db_against(time, wave, decks.KICK, SIDE_REFERENCE, **FAST)
+        figures[label] = measure.ring_db_against(time, wave, KICK, SIDE_REFERENCE, **FAST)
 
     # below 10 GHz, over a longer window
     if name != "highest":
         return figures
-    time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_slow.txt"), decks.WATCHED)
+    time, waves = measure.read_wrdata(os.path.join(folder, f"stability_{name}_slow.txt"), WATCHED)
     slow = {"diff": waves["outp"] - waves["outn"]} | side_waves(waves)
     for label, wave in slow.items():
-        figures[f"low_{label}"] = measure.ring_db_against(time, wave, decks.KICK, SIDE_REFERENCE, **SLOW)
+        figures[f"low_{label}"] = measure.ring_db_against(time, wave, KICK, SIDE_REFERENCE, **SLOW)
     return figures
 
 

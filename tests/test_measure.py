@@ -227,6 +227,19 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(path, ["a", "b"])
 
 
+def test_read_wrdata_checks_its_header(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) time v(x1.b)\n 0 1 0 2\n 1e-12 3 1e-12 -4\n")
+    time, waves = measure.read_wrdata(path, ["a", "x1.b"])
+    assert list(waves["x1.b"]) == [2, -4]
+    # the same columns in the other order are refused, not swapped
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["x1.b", "a"])
+    path.write_text(" time v(a) time v(x1.b)\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "x1.b"])
+
+
 def test_band_worst_picks_the_worst_frequency_in_both_orders():
     good = vectors(TARGETS)
     bad = vectors(TARGETS + np.array([3.0, -3.0] * 8))

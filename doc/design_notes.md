@@ -21,7 +21,7 @@ The bit-driver sinks copied the reference 8% high because the reference ran at V
 The first whole-shifter run stepped by -22.5 degrees for a table that counts up, so the function figure was 0 of 16. The Q path lagged I by 90 degrees at the output. The Q VGA transformer's secondary is now wound the other way, so Q leads I and the states turn the way the table counts.
 
 ## Control-language traps in the benches
-A vector made in one analysis is gone after `destroy all` or `reset`, so the logic level is kept in a shell variable. `$&vector[index]` does not expand in `echo`, so each value is copied to a scalar first. `<` and `>` redirect output in a control block, so comparisons use `lt` and `gt`.
+A vector made in one analysis is gone after `destroy all` or `reset`, so the row to set is composed again before each analysis, and the logic level is read from the supply source itself (`@vlogic[dc]`), which needs no analysis first. An earlier form ran an operating point only to read v(vddd). `$&vector[index]` does not expand in `echo`, so each value is copied to a scalar first. `<` and `>` redirect output in a control block, so comparisons use `lt` and `gt`. An `.include` inside a control section is read in place, which lets the decks share benches/state.ctl and the generated list of transistors for the swing bench.
 
 ## Noise figure over the limit at slow_hot
 With the VGA transformers at their first values (100 pH primary, 150 pH secondary), the noise figure of the highest-gain calibrated state was 19.6 dB at slow_hot against the specification's 16 dB. A per-device breakdown of the .noise run showed the interpolator pair devices at 62% of the output noise: the gain ahead of them was too low once the HBTs slowed down hot. The VGA transformers were retuned to a 30 pH primary and a 100 pH secondary, which moves their resonance onto 80 GHz with the VGA output capacitance and steps the voltage up into the interpolator. The figure fell to 16.1 dB. The buffers then held 42% of the noise, so their gain device went from Nx=4 at 3 mA to Nx=6 at 4.5 mA at the same current density, with its diode supply and the bias block's replica resistor scaled to match. That took about 0.9 dB more off at the (31, 0) state.
