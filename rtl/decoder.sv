@@ -20,7 +20,7 @@ module decoder (
     localparam int ROW_BITS = 12;
     localparam int TABLE_BITS = STATES * ROW_BITS + 6;
 
-    // Uncalibrated table, row 0 first: i_neg, q_neg, i_code, q_code; then vi, vq
+    // Uncalibrated table in the order it is sent, varactor codes last
     localparam logic [TABLE_BITS-1:0] RESET_TABLE = {
         12'b00_11110_00110,
         12'b00_11010_10001,
