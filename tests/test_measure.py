@@ -160,6 +160,24 @@ def test_states_in_order_counts_each_bad_step():
     assert measure.states_in_order(stuck, ORDERED) == 0
 
 
+def test_states_in_order_drops_steps_of_failed_states():
+    passed = [True] * 16
+    passed[3] = False
+    # state 3 ends two steps, 2 to 3 and 3 to 4
+    assert measure.states_in_order(ORDERED + 5, ORDERED, passed) == 14
+    passed[0] = False
+    # state 0 ends the step from 15 back to 0 and the step 0 to 1
+    assert measure.states_in_order(ORDERED + 5, ORDERED, passed) == 12
+    assert measure.states_in_order(ORDERED + 5, ORDERED, [False] * 16) == 0
+
+
+def test_states_in_order_rejects_garbled_checks():
+    with pytest.raises(measure.MeasureError):
+        measure.states_in_order(ORDERED, ORDERED, [True] * 15)
+    with pytest.raises(measure.MeasureError):
+        measure.states_in_order(ORDERED, ORDERED, [1] * 16)
+
+
 def test_states_in_order_rejects_garbled_input():
     with pytest.raises(measure.MeasureError):
         measure.states_in_order(ORDERED[:15], ORDERED)
@@ -207,6 +225,19 @@ def test_read_wrdata(tmp_path):
     path.write_text("0 1 0 garbled\n")
     with pytest.raises(measure.MeasureError):
         measure.read_wrdata(path, ["a", "b"])
+
+
+def test_read_wrdata_checks_its_header(tmp_path):
+    path = tmp_path / "run.txt"
+    path.write_text(" time v(a) time v(x1.b)\n 0 1 0 2\n 1e-12 3 1e-12 -4\n")
+    time, waves = measure.read_wrdata(path, ["a", "x1.b"])
+    assert list(waves["x1.b"]) == [2, -4]
+    # the same columns in the other order are refused, not swapped
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["x1.b", "a"])
+    path.write_text(" time v(a) time v(x1.b)\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_wrdata(path, ["a", "x1.b"])
 
 
 def test_band_worst_picks_the_worst_frequency_in_both_orders():

@@ -21,7 +21,7 @@ The bit-driver sinks copied the reference 8% high because the reference ran at V
 The first whole-shifter run stepped by -22.5 degrees for a table that counts up, so the function figure was 0 of 16. The Q path lagged I by 90 degrees at the output. The Q VGA transformer's secondary is now wound the other way, so Q leads I and the states turn the way the table counts.
 
 ## Control-language traps in the benches
-A vector made in one analysis is gone after `destroy all` or `reset`, so the logic level is kept in a shell variable. `$&vector[index]` does not expand in `echo`, so each value is copied to a scalar first. `<` and `>` redirect output in a control block, so comparisons use `lt` and `gt`.
+A vector made in one analysis is gone after `destroy all` or `reset`, so the row to set is composed again before each analysis, and the logic level is read from the supply source itself (`@vlogic[dc]`), which needs no analysis first. An earlier form ran an operating point only to read v(vddd). `$&vector[index]` does not expand in `echo`, so each value is copied to a scalar first. `<` and `>` redirect output in a control block, so comparisons use `lt` and `gt`. An `.include` inside a control section is read in place, which lets the decks share benches/state.ctl and the generated list of transistors for the swing bench.
 
 ## Noise figure over the limit at slow_hot
 With the VGA transformers at their first values (100 pH primary, 150 pH secondary), the noise figure of the highest-gain calibrated state was 19.6 dB at slow_hot against the specification's 16 dB. A per-device breakdown of the .noise run showed the interpolator pair devices at 62% of the output noise: the gain ahead of them was too low once the HBTs slowed down hot. The VGA transformers were retuned to a 30 pH primary and a 100 pH secondary, which moves their resonance onto 80 GHz with the VGA output capacitance and steps the voltage up into the interpolator. The figure fell to 16.1 dB. The buffers then held 42% of the noise, so their gain device went from Nx=4 at 3 mA to Nx=6 at 4.5 mA at the same current density, with its diode supply and the bias block's replica resistor scaled to match. That took about 0.9 dB more off at the (31, 0) state.
@@ -119,3 +119,10 @@ The last four attempts ran while the VGA layout was being revised for the dump d
 
 ## Interpolator sign row with a schematic neighbour
 The interpolator's own configuration first brought in the VGA pair as its schematic. Once the VGA transformers were retuned for the drawn VGA's output capacitance, the schematic VGA sat off tune, and the quadrant-sign departure rose to 13.4 degrees at fast_cold in the first clean-clone CI run, against 5, while the whole shifter with the extracted VGA gave 0.5 to 3.0 degrees. The configuration now includes the VGA pair's extracted netlist, which `make signoff` writes first with `signoff extract`, and the row reads 1.3 to 3.0 degrees.
+
+## Decoder co-simulation cut back behind Icarus
+The first function runs with the decoder in Icarus printed "time reversal" from the Icarus bridge and then stopped with "timestep too small" in the bias block. A decoder output that falls inside an analog step already taken makes the co-simulation model cut that step back, and ngspice then retried from a point earlier than the time Icarus had reached, which Icarus cannot undo. Delaying the decoder's outputs by 8 ns, longer than a 5 ns longest step, removed the reversals at tt, but at slow_hot the run still stopped with "timestep too small" on the first output change after reset. The same stop came with a plain digital source in place of the decoder, for every bridge edge from 0.1 to 0.5 ns and every one of six stop times tried, while the same edges from a piecewise-linear source passed. A 1 ns bridge edge passed too, but it is no flip-flop's edge. The stop came whenever a bridge output changed right after a long analog step. A source that only adds breakpoints a short time ahead of the change cured it.
+
+The bench now writes vmarks, a source that steps at each rising clock edge of the commands and drives only a resistor. The analog solver lands on each of those edges, so the decoder sees the edge at the current analog time, its outputs follow 0.3 ns later while the steps are short, and nothing is cut back. The serial load has no marks and runs with 20 ns steps, because the outputs hold during it. With this the run passed at tt, slow_hot, fast_cold and slow_cold without a bridge error.
+
+The bases are read about 70 ns after the outputs change. In a tt run that read them 62 ns after the change, every base was within 0.14 mV of its value in a run with 300 ns dwells, against the 0.35 V between on and off.
