@@ -119,3 +119,9 @@ The last four attempts ran while the VGA layout was being revised for the dump d
 
 ## Interpolator sign row with a schematic neighbour
 The interpolator's own configuration first brought in the VGA pair as its schematic. Once the VGA transformers were retuned for the drawn VGA's output capacitance, the schematic VGA sat off tune, and the quadrant-sign departure rose to 13.4 degrees at fast_cold in the first clean-clone CI run, against 5, while the whole shifter with the extracted VGA gave 0.5 to 3.0 degrees. The configuration now includes the VGA pair's extracted netlist, which `make signoff` writes first with `signoff extract`, and the row reads 1.3 to 3.0 degrees.
+
+## Model off by a degree with both VGAs in one run
+The first model took each VGA's code vector as its interpolator input over its buffer output, from runs of the whole shifter with both VGAs at the same code, and gave each interpolator half one transfer for each of its own signs. Against the transistors it read 1.05 degrees rms of state phase at tt, with a pattern that followed the quadrants, and 0.9 dB more gain in the states with the I sign inverted. Three effects were found by running single states of the whole shifter. The interpolator halves share the output, so each half's signal comes back into the other half's input, 25 to 43 dB down over the corners, and a second active path shows at the port being measured. The VGA's input loads its buffer differently at each code, so the buffer output moves by 0.15 dB and 0.7 degrees between code 0 and full code. The quadrant selects change the load that the interpolator inputs present, by about 0.5 dB. The model now takes the feedback out of every run with two runs of one path alone, refers each code vector to the buffer output at full code, and gives each half a transfer for every sign pair. The difference fell to 0.10 degrees at tt.
+
+## Starting each operating point from the last one
+Each analysis of a circuit that holds the extracted VGA pair costs about 1 s at tt and 1.6 s at slow_hot, almost all of it in gmin stepping. Writing the node voltages of one operating point into the deck as .nodeset lines made the next analyses take 9 to 23 s, with or without noopiter, so the model bench starts every operating point from zero and saves runs instead. Measuring each VGA alone over its codes took 64 runs and 159 s of CPU at tt, and both VGAs at one code with the feedback taken out take 33 runs.
