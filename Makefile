@@ -8,8 +8,12 @@ DRAWN = vga_pair interp
 CROSSED = corners/crossed.toml
 CROSSED_CORNERS = slow_cold_high fast_hot_low rc_slow_hbt_fast rc_fast_hbt_slow
 BLOCK_BENCHES = hybrid buffer vga interp bias bitdrv
+RECORDS = records/model.toml
+MODEL_CORNERS = tt slow_hot fast_cold slow_cold
+MODEL_SAMPLES = 8
+MADE_BY = at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes') on $$(date -u +%F)
 
-.PHONY: typical test decks check-decks pytest signoff packages crossed layout pictures
+.PHONY: typical test decks check-decks pytest signoff packages crossed layout pictures model-band model-mismatch
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:
@@ -71,3 +75,33 @@ crossed: packages
 		done; \
 	done; \
 	if [ -n "$$failed" ]; then echo "crossed: failed runs:$$failed"; exit 1; fi
+
+# Model sweep of the sixteen states over 76 to 84 GHz in 0.25 GHz steps at
+# every corner, calibrated on the model at 27 C and 1.8 V. Outside CI; the
+# result, failed corners included, goes to doc/model_band.md.
+model-band: packages layout
+	@mkdir -p build/records
+	@{ echo "# Model sweep over the band"; echo; \
+	  echo "Made by make model-band $(MADE_BY). Every figure comes from the model, built from block runs with vga_pair and interp from their extracted layouts."; } > build/records/model_band.md
+	@failed=""; \
+	for corner in $(MODEL_CORNERS); do \
+		echo "model-band: $$corner"; \
+		echo >> build/records/model_band.md; echo "## $$corner" >> build/records/model_band.md; echo >> build/records/model_band.md; \
+		if signoff sim $(RECORDS) model_band --corner $$corner --out build/records/band_$$corner; then \
+			cat build/records/band_$$corner/spec/model_band/$$corner/band.txt >> build/records/model_band.md; \
+		else \
+			echo "The model run failed at this corner." >> build/records/model_band.md; failed="$$failed $$corner"; \
+		fi; \
+	done; \
+	cp build/records/model_band.md doc/model_band.md; \
+	if [ -n "$$failed" ]; then echo "model-band: failed corners:$$failed"; exit 1; fi
+
+# Calibrated phase error of 1000 parts drawn from the spread of the model over
+# the fixed-seed mismatch samples at tt. Outside CI; the result goes to
+# doc/model_mismatch.md, which says how many samples failed to run.
+model-mismatch: packages layout
+	@mkdir -p build/records
+	-signoff sim $(RECORDS) model_parts --corner tt --samples $(MODEL_SAMPLES) -j 2 --out build/records/parts
+	$(PYTHON) -m gibrot.model mismatch --output doc/model_mismatch.md --expected $(MODEL_SAMPLES) \
+		--note "Made by make model-mismatch $(MADE_BY). The samples' models come from block runs with vga_pair and interp from their extracted layouts." \
+		$$(ls build/records/parts/spec/model_parts/tt_sample_*/model_parameters.npz)

@@ -468,7 +468,8 @@ class Runner:
         self.analyses = 0
         self.loaded = False
 
-    def load(self, name, text):
+    def load(self, name, text, condition=None):
+        """Load a deck, at the corner's supplies and temperature unless condition gives others."""
         path = os.path.join(self.folder, f"{name}.cir")
         with open(path, "w") as deck:
             deck.write(text)
@@ -477,6 +478,13 @@ class Runner:
             self.session.command("remcirc")
         self.session.load(path)
         self.loaded = True
+        self.vddd = float(environment("SIGNOFF_VDDD"))
+        if condition:
+            vdd, self.vddd, temp = condition
+            self.session.command(f"alterparam vdd={vdd}")
+            self.session.command(f"alterparam vddd={self.vddd}")
+            self.session.command("reset")
+            self.session.command(f"option temp={temp}")
 
     def mark(self, text):
         self.log(f"{text}: {self.analyses} analyses, {cpu_seconds():.1f} s of CPU so far")
@@ -537,31 +545,42 @@ class Runner:
             raise ModelError(f"rppd noise is {ratio:.3f} of 4kTR, so noise figures would be wrong")
 
 
-def model_figures(runner, folder, header, cells):
-    freqs = FREQS
+def build_model(runner, header, cells, freqs, condition=None, noise=True):
+    """The model from block runs, and the front end's own noise at the mid pair when asked."""
     center = len(freqs) // 2
 
     # characterise the front end over the calibration's varactor sweep
-    runner.load("front", front_netlist(header, cells))
-    runner.check_resistor_noise()
+    runner.load("front", front_netlist(header, cells), condition)
+    if noise:
+        runner.check_resistor_noise()
     front = characterise_front(lambda vi, vq: runner.front(vi, vq, freqs), cross_pairs(), freqs, runner.log)
     up, down = trim_reach_deg(front, center)
+    runner.log(f"trim {up:.2f} deg up and {down:.2f} deg down from mid code")
 
     # measure front-end noise at the mid pair
-    runner.front_levels(MID, MID)
-    front_noise = (runner.noise("buf_i"), runner.noise("buf_q"))
+    front_noise = None
+    if noise:
+        runner.front_levels(MID, MID)
+        front_noise = (runner.noise("buf_i"), runner.noise("buf_q"))
     runner.mark("front end done")
 
     # characterise the VGAs and the interpolator in the whole shifter
-    runner.load("shifter", shifter.netlist(header, cells))
+    runner.load("shifter", shifter.netlist(header, cells), condition)
 
     def state(row):
         return runner.state(row, MID, MID, freqs)
 
     vga_i, vga_q, steps = characterise_vga(state, runner.log)
     interp = characterise_interp(state, vga_i, vga_q, steps, runner.log)
-    model = Model(front, vga_i, vga_q, interp).check()
     runner.mark("blocks done")
+    return Model(front, vga_i, vga_q, interp).check(), front_noise
+
+
+def model_figures(runner, folder, header, cells):
+    freqs = FREQS
+    center = len(freqs) // 2
+    model, front_noise = build_model(runner, header, cells, freqs)
+    up, down = trim_reach_deg(model.front, center)
 
     # calibrate on the model
     calibrated, _ = calibrate.calibrate(model.output, runner.log)
@@ -625,7 +644,7 @@ def model_figures(runner, folder, header, cells):
     return figures
 
 
-def trim_figures(runner, header, cells):
+def trim_figures(runner, folder, header, cells):
     runner.load("front", front_netlist(header, cells))
     pairs = [(MID, MID)] + [(code, MID) for code in TRIM_ENDS] + [(MID, code) for code in TRIM_ENDS]
     freqs = np.array([CAL_FREQ])
@@ -635,22 +654,185 @@ def trim_figures(runner, header, cells):
             "skew_mid_deg": front.skew_deg(MID, MID, 0)}
 
 
+FINE_FREQS = np.linspace(76e9, 84e9, 33)
+PARTS = 1000
+PARTS_SEED = 20
+
+
+def conditions():
+    corner = tuple(float(environment(name)) for name in ("SIGNOFF_VDD", "SIGNOFF_VDDD", "SIGNOFF_TEMP"))
+    return corner, (shifter.CAL_VDD, shifter.CAL_VDDD, shifter.CAL_TEMP)
+
+
+def band_figures(runner, folder, header, cells):
+    """Calibrate the model at 27 C and 1.8 V, then sweep the sixteen states over the band at the corner."""
+    freqs = FINE_FREQS
+    corner, calibration = conditions()
+
+    # calibrate on the model at the calibration conditions
+    calibration_model, _ = build_model(runner, header, cells, freqs, calibration, noise=False)
+    calibrated, _ = calibrate.calibrate(calibration_model.output, runner.log)
+
+    # sweep the states at the corner
+    model = calibration_model
+    if not np.allclose(corner, calibration):
+        model, _ = build_model(runner, header, cells, freqs, noise=False)
+    responses = np.array([model.response(row, calibrated.vi, calibrated.vq) for row in calibrated.rows])
+    targets = calibrate.TARGETS_DEG
+    lines = [f"Corner {environment('SIGNOFF_CORNER')} ({environment('SIGNOFF_PROCESS')}, {corner[0]:g} V, "
+             f"{corner[2]:g} C), calibrated at {calibration[0]:g} V and {calibration[2]:g} C with "
+             f"vi={calibrated.vi} and vq={calibrated.vq}.", "",
+             "| frequency (GHz) | phase rms (deg) | gain rms (dB) | mean gain (dB) |", "|---|---|---|---|"]
+    phase, gain, mean = [], [], []
+    for index, freq in enumerate(freqs):
+        phase.append(measure.phase_rms_deg(responses[:, index], targets))
+        gain.append(measure.gain_rms_db(responses[:, index], EMF))
+        mean.append(float(measure.gain_db(responses[:, index], EMF).mean()))
+        lines.append(f"| {freq / 1e9:.2f} | {phase[-1]:.2f} | {gain[-1]:.3f} | {mean[-1]:.2f} |")
+    with open(os.path.join(folder, "band.txt"), "w") as record:
+        record.write("\n".join(lines) + "\n")
+    return {"phase_rms_band_deg": max(phase), "gain_rms_band_db": max(gain), "gain_mean_low_db": min(mean),
+            "vi": calibrated.vi, "vq": calibrated.vq}
+
+
+PARAMETERS = "model_parameters.npz"
+
+
+def save_parameters(model, path):
+    """The model's block transfers at 80 GHz, in a form that parts can be drawn from."""
+    index = model.index()
+    pairs = sorted(model.front.i_path)
+    np.savez(path, pairs=np.array(pairs),
+             front_i=np.array([model.front.i_path[pair][index] for pair in pairs]),
+             front_q=np.array([model.front.q_path[pair][index] for pair in pairs]),
+             vga_i=model.vga_i[:, index], vga_q=model.vga_q[:, index], interp=model.interp[..., index])
+
+
+def load_parameters(path):
+    try:
+        with np.load(path) as data:
+            found = {name: data[name] for name in ("pairs", "front_i", "front_q", "vga_i", "vga_q", "interp")}
+    except (OSError, KeyError, ValueError) as error:
+        raise ModelError(f"cannot read model parameters from {path}: {error}")
+    return found
+
+
+def part_model(parameters):
+    pairs = [tuple(int(code) for code in pair) for pair in parameters["pairs"]]
+    front = FrontEnd(np.array([CAL_FREQ]), {pair: parameters["front_i"][k:k + 1] for k, pair in enumerate(pairs)},
+                     {pair: parameters["front_q"][k:k + 1] for k, pair in enumerate(pairs)})
+    return Model(front, parameters["vga_i"][:, None], parameters["vga_q"][:, None],
+                 parameters["interp"][..., None]).check()
+
+
+def draw_parts(samples, count, seed):
+    """Parts drawn from the spread of the samples' parameters.
+
+    Each part is the samples' mean plus a normal combination of their
+    deviations, scaled so that the draws keep the samples' covariance.
+    """
+    if len(samples) < 3:
+        raise ModelError("a spread needs three samples or more")
+    names = ("front_i", "front_q", "vga_i", "vga_q", "interp")
+    for sample in samples[1:]:
+        if not np.array_equal(sample["pairs"], samples[0]["pairs"]) or any(
+                sample[name].shape != samples[0][name].shape for name in names):
+            raise ModelError("the samples do not hold the same parameters")
+    generator = np.random.default_rng(seed)
+    mean = {name: np.mean([sample[name] for sample in samples], axis=0) for name in names}
+    deviations = {name: np.array([sample[name] - mean[name] for sample in samples]) for name in names}
+    for _ in range(count):
+        weights = generator.standard_normal(len(samples)) / np.sqrt(len(samples) - 1)
+        part = {"pairs": samples[0]["pairs"]}
+        for name in names:
+            part[name] = mean[name] + np.tensordot(weights, deviations[name], axes=1)
+        yield part
+
+
+def parts_figures(runner, folder, header, cells):
+    """The model at 80 GHz for one mismatch sample, saved for the mismatch estimate."""
+    freqs = np.array([CAL_FREQ])
+    model, _ = build_model(runner, header, cells, freqs, noise=False)
+    save_parameters(model, os.path.join(folder, PARAMETERS))
+    calibrated, outputs = calibrate.calibrate(model.output, runner.log)
+    return {"skew_mid_deg": model.front.skew_deg(MID, MID, 0), "vi": calibrated.vi, "vq": calibrated.vq,
+            "phase_rms_deg": measure.phase_rms_deg(outputs, calibrate.TARGETS_DEG)}
+
+
+def mismatch_estimate(paths, count=PARTS, seed=PARTS_SEED, log=print):
+    """Calibrated phase and gain error of parts drawn from the model's spread over samples."""
+    samples = [load_parameters(path) for path in paths]
+    results = []
+    for number, part in enumerate(draw_parts(samples, count, seed)):
+        model = part_model(part)
+        calibrated, outputs = calibrate.calibrate(model.output, log=lambda text: None)
+        skew = calibrate.choose_varactors(
+            [np.angle(model.output(table.Row(table.FULL_CODE, 0, 0, 0), code, MID), deg=True)
+             for code in VARACTOR_CODES],
+            [np.angle(model.output(table.Row(0, table.FULL_CODE, 0, 0), MID, code), deg=True)
+             for code in VARACTOR_CODES])[2]
+        results.append((measure.phase_rms_deg(outputs, calibrate.TARGETS_DEG), measure.gain_rms_db(outputs, EMF),
+                        calibrated.vq - calibrated.vi, skew))
+        if (number + 1) % 100 == 0:
+            log(f"mismatch estimate: {number + 1} of {count} parts calibrated")
+    return np.array(results)
+
+
+def mismatch_report(paths, output, note, expected):
+    results = mismatch_estimate(paths)
+    phase, gain, steps, skew = results.T
+    missing = ""
+    if len(paths) < expected:
+        missing = (f" The other {expected - len(paths)} of the {expected} samples failed to run, and the"
+                   f" estimate stands on the samples that ran.")
+    lines = ["# Model mismatch estimate", "", note, "",
+             f"{len(results)} parts drawn from the spread of {len(paths)} fixed-seed mismatch samples of the model "
+             f"at tt, each calibrated on its own model at 80 GHz.{missing}", "",
+             "| figure | median | 99th percentile | worst |", "|---|---|---|---|"]
+    for name, values in (("phase rms after calibration (deg)", phase), ("gain rms after calibration (dB)", gain),
+                         ("skew left by the varactor pair (deg)", np.abs(skew))):
+        lines.append(f"| {name} | {np.median(values):.3f} | {np.percentile(values, 99):.3f} | {values.max():.3f} |")
+    lines += ["", f"Parts over the specification's 2 degrees: {int(np.sum(phase > 2))}. "
+                  f"Over the 1 degree stretch: {int(np.sum(phase > 1))}.", "",
+              "| Q less I varactor code | parts |", "|---|---|"]
+    for difference in range(-7, 8):
+        found = int(np.sum(steps == difference))
+        if found:
+            lines.append(f"| {difference:+d} | {found} |")
+    with open(output, "w") as record:
+        record.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+
+
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m gibrot.model")
-    parser.add_argument("part", nargs="?", choices=("model", "trim"), default="model")
-    part = parser.parse_args().part
+    parser.add_argument("part", nargs="?", choices=("model", "trim", "band", "parts", "mismatch"), default="model")
+    parser.add_argument("--output", help="mismatch: the record to write")
+    parser.add_argument("--note", default="", help="mismatch: the record's first line")
+    parser.add_argument("--expected", type=int, default=0, help="mismatch: how many samples were run")
+    parser.add_argument("samples", nargs="*", help=f"mismatch: each sample's {PARAMETERS}")
+    arguments = parser.parse_intermixed_args()
+    part = arguments.part
+
+    if part == "mismatch":
+        if not arguments.output or not arguments.samples:
+            raise SystemExit("mismatch estimate: give --output and the samples' parameter files")
+        try:
+            mismatch_report(arguments.samples, arguments.output, arguments.note, arguments.expected)
+        except (ModelError, measure.MeasureError, calibrate.CalibrationError) as error:
+            raise SystemExit(f"mismatch estimate: {error}")
+        return
+
     folder = environment("SIGNOFF_DIR")
     header, cells = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
 
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
+    benches = {"model": model_figures, "trim": trim_figures, "band": band_figures, "parts": parts_figures}
     try:
         runner = Runner(folder, log)
-        if part == "model":
-            figures = model_figures(runner, folder, header, cells)
-        else:
-            figures = trim_figures(runner, header, cells)
+        figures = benches[part](runner, folder, header, cells)
     except (SpiceError, ModelError, measure.MeasureError, calibrate.CalibrationError, vga_fit.FitError) as error:
         raise SystemExit(f"{part} bench: {error}")
     figures["analyses"] = runner.analyses

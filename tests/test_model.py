@@ -271,3 +271,42 @@ def test_bench_outside_signoff_fails(part):
     assert done.returncode != 0
     assert "is not set" in done.stderr
     assert " = " not in done.stdout
+
+
+def test_parts_keep_the_sample_spread(tmp_path):
+    print("model: parts drawn from saved samples keep their mean and spread")
+    chain = SyntheticChain()
+    base = build(chain)
+    generator = np.random.default_rng(5)
+    paths = []
+    for number in range(6):
+        shifted = model.Model(base.front, base.vga_i * (1 + 0.02 * generator.standard_normal()), base.vga_q,
+                              base.interp)
+        paths.append(str(tmp_path / f"sample{number}.npz"))
+        model.save_parameters(shifted, paths[-1])
+    samples = [model.load_parameters(path) for path in paths]
+    scales = np.array([sample["vga_i"][31] / samples[0]["vga_i"][31] for sample in samples]).real
+    drawn = np.array([part["vga_i"][31] / samples[0]["vga_i"][31] for part in
+                      model.draw_parts(samples, 4000, seed=1)]).real
+    assert drawn.mean() == pytest.approx(scales.mean(), abs=3 * scales.std(ddof=1) / np.sqrt(4000) + 1e-12)
+    assert drawn.std() == pytest.approx(scales.std(ddof=1), rel=0.05)
+    part = model.part_model(next(model.draw_parts(samples, 1, seed=1)))
+    assert abs(part.output(table.Row(20, 11, 0, 1), MID, MID)) > 0
+
+
+def test_parts_refuse_missing_or_mixed_samples(tmp_path):
+    print("model: a garbled sample file or too few samples stop the estimate")
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_bytes(b"not a parameter file")
+    with pytest.raises(model.ModelError):
+        model.load_parameters(str(garbled))
+    with pytest.raises(model.ModelError):
+        model.load_parameters(str(tmp_path / "missing.npz"))
+    base = build(SyntheticChain())
+    model.save_parameters(base, str(tmp_path / "one.npz"))
+    sample = model.load_parameters(str(tmp_path / "one.npz"))
+    with pytest.raises(model.ModelError, match="three samples"):
+        list(model.draw_parts([sample, sample], 1, seed=1))
+    short = dict(sample, vga_q=sample["vga_q"][:31])
+    with pytest.raises(model.ModelError, match="same parameters"):
+        list(model.draw_parts([sample, sample, short], 1, seed=1))
