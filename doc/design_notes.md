@@ -125,3 +125,6 @@ The first model took each VGA's code vector as its interpolator input over its b
 
 ## Starting each operating point from the last one
 Each analysis of a circuit that holds the extracted VGA pair costs about 1 s at tt and 1.6 s at slow_hot, almost all of it in gmin stepping. Writing the node voltages of one operating point into the deck as .nodeset lines made the next analyses take 9 to 23 s, with or without noopiter, so the model bench starts every operating point from zero and saves runs instead. Measuring each VGA alone over its codes took 64 runs and 159 s of CPU at tt, and both VGAs at one code with the feedback taken out take 33 runs.
+
+## Front-end bench without an operating point at one mismatch sample
+For the mismatch estimate of the model, the front-end bench of the third fixed-seed sample at tt found no operating point at its eighth varactor pair: dynamic gmin stepping, true gmin stepping and source stepping all failed, after a singular-matrix warning between the I buffer's gain device and its supply diode that the nominal runs never gave. The front-end bench and the whole shifter draw their mismatch separately, because their devices come in a different order, so the whole shifter's third sample is not this draw. No fix went in. The run fails as it should, and the estimate stands on the seven samples that ran, which its record states.
