@@ -126,3 +126,12 @@ The first function runs with the decoder in Icarus printed "time reversal" from 
 The bench now writes vmarks, a source that steps at each rising clock edge of the commands and drives only a resistor. The analog solver lands on each of those edges, so the decoder sees the edge at the current analog time, its outputs follow 0.3 ns later while the steps are short, and nothing is cut back. The serial load has no marks and runs with 20 ns steps, because the outputs hold during it. With this the run passed at tt, slow_hot, fast_cold and slow_cold without a bridge error.
 
 The bases are read about 70 ns after the outputs change. In a tt run that read them 62 ns after the change, every base was within 0.14 mV of its value in a run with 300 ns dwells, against the 0.35 V between on and off.
+
+## Model off by a degree with both VGAs in one run
+The first model took each VGA's code vector as its interpolator input over its buffer output, from runs of the whole shifter with both VGAs at the same code, and gave each interpolator half one transfer for each of its own signs. Against the transistors it read 1.05 degrees rms of state phase at tt, with a pattern that followed the quadrants, and 0.9 dB more gain in the states with the I sign inverted. Three effects were found by running single states of the whole shifter. The interpolator halves share the output, so each half's signal comes back into the other half's input, 25 to 43 dB down over the corners, and a second active path shows at the port being measured. The VGA's input loads its buffer differently at each code, so the buffer output moves by 0.15 dB and 0.7 degrees between code 0 and full code. The quadrant selects change the load that the interpolator inputs present, by about 0.5 dB. The model now takes the feedback out of every run with two runs of one path alone, refers each code vector to the buffer output at full code, and gives each half a transfer for every sign pair. The difference fell to 0.10 degrees at tt.
+
+## Starting each operating point from the last one
+Each analysis of a circuit that holds the extracted VGA pair costs about 1 s at tt and 1.6 s at slow_hot, almost all of it in gmin stepping. Writing the node voltages of one operating point into the deck as .nodeset lines made the next analyses take 9 to 23 s, with or without noopiter, so the model bench starts every operating point from zero and saves runs instead. Measuring each VGA alone over its codes took 64 runs and 159 s of CPU at tt, and both VGAs at one code with the feedback taken out take 33 runs.
+
+## Front-end bench without an operating point at one mismatch sample
+For the mismatch estimate of the model, the front-end bench of the third fixed-seed sample at tt found no operating point at its eighth varactor pair: dynamic gmin stepping, true gmin stepping and source stepping all failed, after a singular-matrix warning between the I buffer's gain device and its supply diode that the nominal runs never gave. The front-end bench and the whole shifter draw their mismatch separately, because their devices come in a different order, so the whole shifter's third sample is not this draw. No fix went in. The run fails as it should, and the estimate stands on the seven samples that ran, which its record states.

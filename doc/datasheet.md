@@ -1,0 +1,99 @@
+# Gibrot phase shifter
+
+Gibrot is a 4-bit active vector-summation phase shifter for one receive element of a 76 to 84 GHz FMCW radar, on IHP SG13G2. You place it between the element's LNA and the transconductor of its down-conversion mixer. It turns the RF input into sixteen states 22.5 degrees apart, each with its own I and Q amplitude code, chosen once per part by calibration at 27 C and 1.8 V. The codes then hold from -40 to 125 C and from 1.62 to 1.98 V.
+
+```
+ rfin ─► hybrid ─┬─ I ─► buffer ─► VGA-I (31 units) ─► xfmr ─► interp I half ─┐
+   50 Ω  │ 3-bit  └─ Q ─► buffer ─► VGA-Q (31 units) ─► xfmr ─► interp Q half ─┴─► out xfmr ─► outp/outn ─► mixer gm
+   varbank I/Q ▲          ▲                 ▲ 10 steering bits       ▲ 2 quadrant selects
+               └──────────┴── bias (PTAT, from iref) ── 12 bit drivers ◄── 18 logic levels ◄── decoder ◄── phase[3:0], serial table
+```
+
+The RF input is split into quadrature by a lumped transformer hybrid. A 3-bit MOS varactor bank on each hybrid output trims the I/Q skew. Two common-emitter buffers drive two 5-bit current-steering cascode VGAs, each built from 31 identical unit slices. The VGA outputs are summed by a transformer-coupled Gilbert interpolator, whose quadrant selects set the sign of each half. A PTAT bias block, fed by a 100 uA reference, sets every stage current. The decoder holds the per-state code table and turns a 4-bit phase command into the 18 logic levels of the analog core.
+
+## Ports
+
+Analog top (cell shifter):
+
+| port | direction | function |
+|---|---|---|
+| rfin | in | RF input, 50 ohm, DC at 0 V |
+| outp, outn | out | differential output to the mixer transconductor's bases |
+| outct | in | output transformer centre tap, biased by the mixer transconductor |
+| vdd | supply | 1.8 V (1.62 to 1.98 V) |
+| vddd | supply | 1.2 V logic supply (1.08 to 1.32 V) |
+| iref | in | 100 uA reference current, sunk into the IP |
+| gnd | supply | ground |
+| ic0 to ic4, qc0 to qc4 | in | I and Q VGA codes, least significant bit first |
+| ineg, qneg | in | quadrant selects, high inverts the I or Q path |
+| vi0 to vi2, vq0 to vq2 | in | I and Q varactor codes |
+
+Decoder (module decoder, sg13g2_stdcell at vddd):
+
+| port | direction | function |
+|---|---|---|
+| clk | in | serial and update clock, up to 50 MHz |
+| rst_n | in | asynchronous reset, active low: uncalibrated table, phase 0, outputs at row 0 |
+| phase[3:0] | in | phase command, taken at a rising clk edge with strobe high and load low |
+| strobe | in | registers phase; ignored while load is high |
+| load | in | while high, sdi is shifted in at each rising clk edge and the outputs hold |
+| sdi | in | serial table input |
+| sdo | out | bit shifted out of the far end of the table, for a chain of elements |
+| ic[4:0], qc[4:0], ineg, qneg, vi[2:0], vq[2:0] | out | the 18 logic levels, one per analog logic input of the same name |
+
+## Normal operation
+
+Apply vdd and vddd, and sink 100 uA into iref. The bias block has no loop and no start-up circuit, so it comes up with the supplies. Hold rst_n low until both supplies are up. Reset loads the uncalibrated table (states at 11.25 + 22.5k degrees from ideal vectors on a circle of 31 codes, both varactor banks at mid code 4) and selects state 0.
+
+Load the calibrated table of the part (next section), then command a state by setting phase[3:0] and asserting strobe for one clk edge with load low. The outputs change one clock later. The largest steering base then settles to 1% in about 40 ns at tt, so allow 50 ns before you rely on the new state.
+
+The output drives the bases of the mixer transconductor through the output transformer, whose centre tap outct the transconductor biases. The supply power of the IP, the transconductor excluded, is given in the results.
+
+## Serial table
+
+The table holds 198 bits: sixteen rows of twelve bits, then the two varactor codes.
+
+| bits | content |
+|---|---|
+| row k (k = 0 to 15) | i_neg, q_neg, i_code[4:0], q_code[4:0], most significant bit first |
+| last six | vi[2:0], vq[2:0], most significant bit first |
+
+Row 0 is sent first. Hold load high for exactly 198 rising clk edges and present each bit on sdi ahead of its edge. The outputs hold the previous table while load is high, and strobe is ignored. The first rising edge with load low applies the new table at the phase held. For a chain of N elements, connect each sdo to the next element's sdi and send N times 198 bits, the far element's table first.
+
+The Python package that comes with the IP writes the stream from a table (gibrot.table.pack), in exactly this order.
+
+## Calibration
+
+Calibration runs once per part at 27 C and 1.8 V and measures the whole shifter at 80 GHz, one complex output per setting of the 18 logic levels. The steps are:
+
+1. Sweep the I varactor bank over its eight codes with only the I path on at full code, and the Q bank likewise. Take the pair that brings Q closest to 90 degrees from I, and among pairs within 0.25 degrees of the best, the pair nearest mid code (16 measurements).
+2. Measure the output with both codes at zero (the leak), then every code of each VGA at each quadrant sign with the other VGA at zero (1 + 128 measurements).
+3. Form every sum of one I and one Q vector less the leak, and choose a common circle (phase and radius) and one combination per state that minimises the mean relative vector error.
+4. Measure the sixteen chosen states and fit their common circle again (16 measurements).
+5. Try each state's neighbours one code step away in I, Q or both, and keep a step that lowers the state's error. Steps that the measured code vectors show too large to help are skipped (up to 128 measurements, about 55 at tt).
+6. Pack the table with gibrot.table.pack and load it through sdi.
+
+The calibration keeps the measured vector of every code. The VGA phase moves with its code (see Design notes), so a calibration from one vector per bit would leave about 1.4 degrees rms before touch-up.
+
+## Area
+
+| block | area (um2) | source |
+|---|---|---|
+| vga_pair, drawn | 39,564 | signoff, from the drawn layout |
+| interp, drawn | 3,592 | signoff, from the drawn layout |
+| coils and transformers | about 19,000 | estimate, see below |
+
+The coils are not drawn. The estimate takes a one-turn loop at 1 pH per um of perimeter, with 25 um of clearance around each: the hybrid transformer (119 pH) about 3,600 um2, the two buffer coils (33 pH) about 1,800 um2, the two VGA transformers (150 pH secondaries) about 8,000 um2 and the output transformer (200 pH) about 5,600 um2. The hybrid, the buffers, the varactor banks, the bias block and the bit drivers are not drawn yet.
+
+## Porting note
+
+Gibrot carries the W-band phase shifter of "A 70–100 GHz direct-conversion transmitter and receiver phased array chipset demonstrating a 10 Gb/s wireless link" (IEEE Journal of Solid-State Circuits, 2013, Section II-A) from a 0.18 um SiGe BiCMOS process to IHP SG13G2. These parts changed:
+
+| topic | published design | Gibrot | reason |
+|---|---|---|---|
+| supply and stacking | 1.5 V and 2.5 V rails, stacked mixer | one 1.8 V supply, no stacked stage | npn13G2 breaks down near 1.6 V collector-emitter, so every cascode base is set to keep each HBT under 1.6 V at 1.98 V, signal swing included |
+| VGA dump side | one shared cascode node with a dummy inductor | 31 identical unit slices, each with its own cascode node and steering pair | the cascode nodes keep their impedance at every code, and identical units avoid the phase steps of differently sized npn13G2 devices |
+| varactors | process varactors | sg13_lv MOS varactors, binary weighted, gates fed through 10 kohm | the kit's MOS varactor has ngspice models |
+| bias | fixed bias | PTAT currents from a 100 uA reference | the HBTs lose gain hot, and PTAT current holds the gain from -40 to 125 C |
+| passives | drawn transformers | lumped coils and transformers with Q = 10 at 80 GHz, outside the drawn core | the kit has no inductor model for ngspice |
+| calibration | per-element memory | serially loaded 198-bit table in the decoder | the same codes per state, loaded through a chain for four elements |
