@@ -56,12 +56,12 @@ The plan was reviewed before any circuit existed, and again from a second readin
      - VGA slices of different Nx are not phase-identical, because npn13G2 junction and substrate terms do not scale with Nx.
      - minor for calibration, wrong for a binary-weight model
      - Identical Nx=1 unit slices drawn as separate instances, and calibration that uses the measured vector of every code.
-     - vga.phase_spread_deg, model_agreement when the model exists
+     - vga.phase_spread_deg, model.phase_diff_rms_deg at tt, slow_hot and fast_cold
    * - C1
      - The serial table's field order was open. A calibration that packs vi before vq and a decoder that unpacks vq before vi swap a part's varactor codes, and a function bench at mid code cannot see it. With 16 degrees of trim over 14 steps, a part calibrated to vi=6, vq=1 would run about 4 degrees rms off.
      - would block phase_rms_80g once the decoder exists
      - The stream order is fixed in the table packer: row 0 first, each row i_neg, q_neg, i_code and q_code most significant bit first, then vi and vq. The decoder and its reference model must unpack this order, and its bench must load a table from this packer with unequal vi and vq and check all 18 outputs.
-     - packer known-answer tests with vi=6, vq=1 and their exchange; the decoder bench when the decoder exists (pending)
+     - packer known-answer tests with vi=6, vq=1 and their exchange; decoder.failures (case C1 loads vi=6, vq=1 and checks all 18 outputs for every command), and the planted decoder fault that unpacks vq before vi; the function run loads a packed table with vi=6, vq=1 through sdi
    * - C2
      - The I varactor bank had a DC level only through the source at rfin. Behind an LNA's blocking capacitor the I bank's source and drain float, so its capacitance follows history and temperature while the Q bank's does not.
      - degrades phase_rms_band over temperature
@@ -165,5 +165,5 @@ The floor plan of the drawn core was read before drawing by a reviewer who had o
    * - G5
      - The floor plan's settling time of the steering bases counted 31 units on one base and one time constant. The largest base (slice 4) holds 16 units, about 2.35 pF on 3.5 kohm, which settles to 1% in about 38 ns.
      - minor, sets the function bench's dwell once the decoder drives it
-     - Corrected in the floor plan.
-     - the layout notes
+     - Corrected in the floor plan. The function run dwells 60 ns per command and reads the bases about 70 ns after the outputs change.
+     - the layout notes, function.base_mismatches at every corner
