@@ -117,6 +117,21 @@ On the extracted core the noise figure of the highest-gain state at slow_hot was
 
 The last four attempts ran while the VGA layout was being revised for the dump decoupling, so their layouts are not all the same. None reached 16 dB. More current does not help, because the cascode devices' noise rises with their gain, so the fix lies in the VGA's noise itself (the cascode node capacitance and the bypass impedance of the signal bases) or in more gain ahead of it, and it stays open.
 
+The datasheet's plots of the extracted core then showed the cause. The gain of every state falls by about 6 dB from 76 to 84 GHz at every corner, and at slow_hot the noise figure rises from 15.6 dB at 76 GHz to 19.7 dB at 84 GHz, so the chain's tanks sat below the band, lowest at slow_hot where the capacitors are largest. The buffer's load coil, the VGA transformers' primaries and the output transformer's primary were cut in steps to lift their tanks. Each row below is one shifter run at slow_hot on the extracted core (the VGA primary is in series with the 12 pH outi wire, and the output primary with the 26 pH output lines):
+
+| buffer coil (pH) | VGA primary (pH) | output primary (pH) | noise figure at slow_hot (dB) | mean gain at slow_hot (dB) |
+|---|---|---|---|---|
+| 33 | 10 | 70 | 17.46 | 3.3 |
+| 29 | 10 | 70 | 16.75 | 3.9 |
+| 26 | 10 | 70 | 16.11 | 4.7 |
+| 23 | 10 | 70 | 16.33 | 4.9 |
+| 20 | 10 | 70 | 17.26 | 3.9 |
+| 26 | 10 | 60 | 16.45 | 4.6 |
+| 26 | 7 | 70 | 15.89 | 5.5 |
+| 26 | 7 | 60 | 15.49 | 5.6 |
+
+The last two were run at the other corners too. With the 7 pH VGA primary alone, the largest VCE at fast_cold and 1.98 V rose to 1.599 V against the specification's 1.6 V, and the band phase rms at fast_cold to 5.35 degrees against 6. With the 60 pH output primary as well, the quad collectors swing less, and the side runs gave 1.587 V at fast_cold, band phase rms of 2.81, 5.49 and 2.04 degrees at tt, fast_cold and slow_cold, noise figures of 11.4, 8.9 and 12.2 dB there, and mean gain from 5.6 dB (slow_hot) to 24.1 dB (fast_cold). That set (26 pH, 7 pH, 60 pH) is the design now. It meets the noise row, but it trades the margins of the band phase at fast_cold and of the breakdown row, so both are printed in the results against the limit.
+
 ## Interpolator sign row with a schematic neighbour
 The interpolator's own configuration first brought in the VGA pair as its schematic. Once the VGA transformers were retuned for the drawn VGA's output capacitance, the schematic VGA sat off tune, and the quadrant-sign departure rose to 13.4 degrees at fast_cold in the first clean-clone CI run, against 5, while the whole shifter with the extracted VGA gave 0.5 to 3.0 degrees. The configuration now includes the VGA pair's extracted netlist, which `make signoff` writes first with `signoff extract`, and the row reads 1.3 to 3.0 degrees.
 
