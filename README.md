@@ -1,12 +1,12 @@
 # Gibrot
 
-Gibrot is a 4-bit active vector-summation phase shifter for one receive element of a 76 to 84 GHz automotive FMCW radar, in transistors on IHP SG13G2. It sits between the element's LNA and the transconductor of its down-conversion mixer. The RF input is split into quadrature by a lumped transformer hybrid with a 3-bit varactor trim on each output, amplified by common-emitter buffers, weighted by two 5-bit current-steering cascode VGAs and summed with a selectable sign in a transformer-coupled interpolator. Each VGA is built from 31 identical unit slices that run at the same current density whether their bit is set or not, so the cascode nodes do not change impedance with the code. The VGA's phase still moves with the code, because each code adds collector capacitance to its output tank and the off units leak a little of the input: on the schematic the phase spreads by about 18 degrees over codes 1 to 31 at tt, and a fit with those two terms leaves 0.5 degrees. Calibration keeps the measured vector of every code, so the spread costs no state error. A per-part calibration at 27 C and 1.8 V picks the varactor codes and the I and Q codes of each of the sixteen 22.5 degree states.
+Gibrot is a 4-bit active vector-summation phase shifter for one receive element of a 76 to 84 GHz automotive FMCW radar, in transistors on IHP SG13G2. It sits between the element's LNA and the transconductor of its down-conversion mixer. The RF input is split into quadrature by a lumped transformer hybrid with a 3-bit varactor trim on each output, amplified by common-emitter buffers, weighted by two 5-bit current-steering cascode VGAs and summed with a selectable sign in a transformer-coupled interpolator. Each VGA is built from 31 identical unit slices that run at the same current density whether their bit is set or not, so the cascode nodes do not change impedance with the code. The VGA's phase still moves with the code, because each code adds collector capacitance to its output tank and the off units leak a little of the input: on the schematic the phase spreads by about 18 degrees over codes 1 to 31 at tt, and a fit with those two terms leaves 0.5 degrees. Calibration keeps the measured vector of every code, so the spread costs no state error. A per-part calibration at 27 C and 1.8 V picks the varactor codes and the I and Q codes of each of the sixteen 22.5 degree states. A SystemVerilog decoder holds that table, loaded serially, and turns a 4-bit phase command into the 18 logic levels of the analog core. The user guide, with the table format, the calibration procedure, the porting note and the results, is the datasheet in doc/.
 
 ```
  rfin ─► hybrid ─┬─ I ─► buffer ─► VGA-I (31 units) ─► xfmr ─► interp I half ─┐
    50 Ω  │ 3-bit  └─ Q ─► buffer ─► VGA-Q (31 units) ─► xfmr ─► interp Q half ─┴─► out xfmr ─► outp/outn ─► mixer gm
    varbank I/Q ▲          ▲                 ▲ 10 steering bits       ▲ 2 quadrant selects
-               └──────────┴── bias (PTAT, from iref) ── 12 bit drivers ◄── 18 logic inputs at vddd
+               └──────────┴── bias (PTAT, from iref) ── 12 bit drivers ◄── 18 logic levels ◄── decoder ◄── phase[3:0], serial table
 ```
 
 ## Ports
@@ -24,7 +24,7 @@ Gibrot is a 4-bit active vector-summation phase shifter for one receive element 
 | ineg, qneg | quadrant selects: high inverts the I or Q path |
 | vi0 to vi2, vq0 to vq2 | I and Q varactor trim codes |
 
-Until the decoder exists, the 18 logic inputs are driven by the kit's sg13g2_buf_1 cells at vddd.
+The decoder (rtl/decoder.sv, on sg13g2_stdcell at vddd) drives the 18 logic inputs. Its ports and the serial table's format and timing are in the datasheet.
 
 ## Blocks
 
@@ -38,8 +38,9 @@ Until the decoder exists, the 18 logic inputs are driven by the kit's sg13g2_buf
 | bias | PTAT bias voltages for each stage, from the fixed 100 uA reference, with no loop and no amplifier |
 | bitdrv | hv nMOS pair that steers a 100 uA sink into one of two base nodes |
 | mixer_gm | bench load: the mixer transconductor that the shifter drives, not part of the IP |
+| decoder | SystemVerilog: 198-bit serial table, phase register on strobe, 18 registered outputs, reset to the uncalibrated table |
 
-cells/shifter.sp connects the blocks with the coil models of models/coils.sp (each winding with Q = 10 at 80 GHz), and models the drawn RF lines that end on a block port as coils of their estimated inductance, because the extraction gives capacitance only. vga_pair and interp are drawn by the Magic Tcl scripts in layout/, and every sign-off run simulates them from their extracted layouts. Their floor plan, the RF line table and the pictures are in doc/. The calibration, measurements and the simulator session are in the Python package gibrot.
+cells/shifter.sp connects the blocks with the coil models of models/coils.sp (each winding with Q = 10 at 80 GHz), and models the drawn RF lines that end on a block port as coils of their estimated inductance, because the extraction gives capacitance only. vga_pair and interp are drawn by the Magic Tcl scripts in layout/, and every sign-off run simulates them from their extracted layouts. Their floor plan, the RF line table and the pictures are in doc/. The calibration, measurements, the phase, gain and noise model and the simulator session are in the Python package gibrot. The benches share one harness (benches/harness.sp: the 50 ohm port, the shifter, the mixer transconductor and the logic drivers).
 
 ## Use
 
@@ -62,13 +63,28 @@ Run the known-answer tests and then the whole sign-off, every configuration in s
 make test
 ```
 
-Run the block benches once at the crossed corners (outside CI; the results are recorded in the design notes):
+Run the decoder's testbench and reset test in Icarus, and take the decoder through the stock OpenROAD flow:
+
+```
+make decoder
+make flow
+```
+
+Redraw the datasheet's plots from one shifter run at each corner (build/plots):
+
+```
+make plots
+```
+
+Run what is too long for CI, outside it: the block benches at the crossed corners (results in the design notes), the model over the band on a fine grid, and a 1000-part mismatch estimate on the model (results in the model records in doc/):
 
 ```
 make crossed
+make model-band
+make model-mismatch
 ```
 
-`make typical`, `make test` and `make crossed` install the pinned Python packages of requirements.txt first. All of them need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library, Magic and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
+`make typical`, `make test`, `make plots`, `make crossed` and the model targets install the pinned Python packages of requirements.txt first. All of them need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library and Icarus bridge (ivlng), Icarus Verilog 13, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
 
 | configuration | kind | what it judges |
 |---|---|---|
