@@ -37,8 +37,8 @@ xwire_on int_on int_on_lead coil l=26p
 * VGA transformers, secondary centre tap at vb_int
 * The Q secondary is wound the other way, so Q leads I at the output and the
 * states turn the way the table counts.
-xvgat_i vga_i_lead vdd int_ip_lead vb_int int_in_lead xfmr_ct2 lp=7p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, cut from 10 pH to lift the tank with the buffer and output tanks, so that slow_hot, the noise corner, keeps its gain at 80 GHz, and steps up into the pair
-xvgat_q vga_q_lead vdd int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=7p ls=150p k=0.7 kh=0.5
+xvgat_i vga_i_lead vdd int_ip_lead vb_int int_in_lead xfmr_ct2 lp=8.5p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, cut from 10 pH to 8.5 pH to lift the tank with the buffer and output tanks, so that slow_hot, the noise corner, keeps its gain at 80 GHz, and steps up into the pair
+xvgat_q vga_q_lead vdd int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=8.5p ls=150p k=0.7 kh=0.5
 
 * interpolator
 xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp

@@ -428,7 +428,6 @@ def front_netlist(header, cells):
     lines = ["* Gibrot front-end bench",
              f".include {header}",
              f".include {cells}",
-             f".include {os.path.join(os.environ['PDK_ROOT'], shifter.STDCELLS)}",
              ".options sparse noopiter",
              "vsupply vdd 0 {vdd}",
              "vlogic vddd 0 {vddd}",
@@ -449,8 +448,9 @@ def front_netlist(header, cells):
     for path in "iq":
         for bit in range(table.CODE_BITS):
             lines.append(f"xbit_{path}{bit} {path}c{bit} vddd ntail s{path}{bit} d{path}{bit} 0 bitdrv")
+    # static logic through a driver's output resistance, as in the shifter bench
     for port in FRONT_PORTS:
-        lines += [f"vl_{port} l_{port} 0 dc 0", f"xl_{port} {port} l_{port} vddd 0 sg13g2_buf_1"]
+        lines += [f"vl_{port} l_{port} 0 dc 0", f"rl_{port} l_{port} {port} {shifter.DRIVER_OHM}"]
     lines += ["vprobe probe_source 0 dc 0 ac 1",
               "rprobe probe_source probe 1k noisy=0",
               "xprobe probe 0 0 rppd w=1u l=5u",

@@ -130,7 +130,28 @@ The datasheet's plots of the extracted core then showed the cause. The gain of e
 | 26 | 7 | 70 | 15.89 | 5.5 |
 | 26 | 7 | 60 | 15.49 | 5.6 |
 
-The last two were run at the other corners too. With the 7 pH VGA primary alone, the largest VCE at fast_cold and 1.98 V rose to 1.599 V against the specification's 1.6 V, and the band phase rms at fast_cold to 5.35 degrees against 6. With the 60 pH output primary as well, the quad collectors swing less, and the side runs gave 1.587 V at fast_cold, band phase rms of 2.81, 5.49 and 2.04 degrees at tt, fast_cold and slow_cold, noise figures of 11.4, 8.9 and 12.2 dB there, and mean gain from 5.6 dB (slow_hot) to 24.1 dB (fast_cold). That set (26 pH, 7 pH, 60 pH) is the design now. It meets the noise row, but it trades the margins of the band phase at fast_cold and of the breakdown row, so both are printed in the results against the limit.
+The last two were run at the other corners too. With the 7 pH VGA primary alone, the largest VCE at fast_cold and 1.98 V rose to 1.599 V against the specification's 1.6 V, and the band phase rms at fast_cold to 5.35 degrees against 6. With the 60 pH output primary as well, the quad collectors swing less, and the side runs gave 1.587 V at fast_cold, band phase rms of 2.81, 5.49 and 2.04 degrees at tt, fast_cold and slow_cold, noise figures of 11.4, 8.9 and 12.2 dB there, and mean gain from 5.6 dB (slow_hot) to 24.1 dB (fast_cold). The whole sign-off of that set (CI run of 5d2e143) then failed the interpolator's sign row at fast_cold with 5.46 degrees against 5, from 3.05 before. A quadrant toggle moves the interpolator's input capacitance a little, and with the VGA tank lifted well above 80 GHz at fast_cold, 80 GHz sits on its skirt, where that change turns the phase most. The interpolator sign bench takes 10 s, so the VGA and output primaries were swept on it at fast_cold, and the sets that kept it under 5 degrees then ran the shifter at slow_hot:
+
+| buffer coil (pH) | VGA primary (pH) | output primary (pH) | sign error at fast_cold (deg) | noise figure at slow_hot (dB) |
+|---|---|---|---|---|
+| 26 | 7 | 55 | 6.01 | |
+| 26 | 7 | 60 | 5.46 | 15.49 |
+| 26 | 7 | 65 | 4.93 | |
+| 26 | 7 | 70 | 4.41 | 15.89 |
+| 26 | 8 | 60 | 3.24 | 16.12 |
+| 26 | 8 | 65 | 2.93 | 16.50 |
+| 26 | 8.5 | 55 | 2.97 | 16.17 |
+| 26 | 8.5 | 60 | 2.67 | 15.59 |
+| 26 | 9 | 50 | 2.79 | 16.14 |
+| 26 | 9 | 55 | 2.51 | 15.90 |
+| 24 | 9 | 55 | 2.50 | 16.50 |
+| 25 | 9 | 55 | 2.51 | 16.03 |
+| 26 | 9 | 60 | 2.24 | |
+| 26 | 10 | 45 | 2.40 | 16.14 |
+| 26 | 10 | 50 | 2.17 | 16.26 |
+| 26 | 10 | 60 | 1.72 | 16.45 |
+
+The noise figure does not move smoothly with the primaries, because calibration picks a different varactor pair and highest-gain state for each, which moves the figure by a few tenths of a dB. The set of 26 pH, 8.5 pH and 60 pH is the design now. Its side runs on the extracted core gave a noise figure of 15.59 dB at slow_hot, sign errors of 1.97, 3.13 and 2.67 degrees at tt, slow_hot and fast_cold, band phase rms of 2.05, 0.95, 4.75 and 1.56 degrees at tt, slow_hot, fast_cold and slow_cold, and a largest VCE of 1.584 V at fast_cold and 1.98 V (in the interpolator), against 1.54 V before the retune. The breakdown row keeps only 16 mV, so it is printed against its limit in the results.
 
 ## Interpolator sign row with a schematic neighbour
 The interpolator's own configuration first brought in the VGA pair as its schematic. Once the VGA transformers were retuned for the drawn VGA's output capacitance, the schematic VGA sat off tune, and the quadrant-sign departure rose to 13.4 degrees at fast_cold in the first clean-clone CI run, against 5, while the whole shifter with the extracted VGA gave 0.5 to 3.0 degrees. The configuration now includes the VGA pair's extracted netlist, which `make signoff` writes first with `signoff extract`, and the row reads 1.3 to 3.0 degrees.
