@@ -33,7 +33,7 @@ xbit_q4 vddd vddd ntail sq4 dq4 0 bitdrv
 
 * load outi with the top level's VGA transformer and the interpolator pair
 xwire_outi outi outi_lead coil l=12p
-xtransformer outi_lead vdd pair_lead_p vb_int pair_lead_n xfmr_ct2 lp=8.5p ls=150p k=0.7 kh=0.5
+xtransformer outi_lead vdd pair_lead_p vb_int pair_lead_n xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5
 xwire_p pair_lead_p pair_p coil l=40p
 xwire_n pair_lead_n pair_n coil l=40p
 xpair_p collector_p pair_p 0 0 npn13G2 Nx=2

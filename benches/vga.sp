@@ -56,8 +56,8 @@ xbit_q4 qc4 vddd ntail sq4 dq4 0 bitdrv
 
 * load each output with the top level's VGA transformer and the interpolator pair
 * The Q secondary is wound the other way, as in the shifter.
-xtransformer_i outi_lead primary_i pair_ip_lead vb_int pair_in_lead xfmr_ct2 lp=8.5p ls=150p k=0.7 kh=0.5
-xtransformer_q outq_lead vdd pair_qn_lead vb_int pair_qp_lead xfmr_ct2 lp=8.5p ls=150p k=0.7 kh=0.5
+xtransformer_i outi_lead primary_i pair_ip_lead vb_int pair_in_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5
+xtransformer_q outq_lead vdd pair_qn_lead vb_int pair_qp_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5
 xpair_ip collector_ip pair_ip 0 0 npn13G2 Nx=2
 rcollector_ip vdd collector_ip 100
 xpair_in collector_in pair_in 0 0 npn13G2 Nx=2

@@ -37,14 +37,14 @@ xwire_on int_on int_on_lead coil l=26p
 * VGA transformers, secondary centre tap at vb_int
 * The Q secondary is wound the other way, so Q leads I at the output and the
 * states turn the way the table counts.
-xvgat_i vga_i_lead vdd int_ip_lead vb_int int_in_lead xfmr_ct2 lp=8.5p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, cut from 10 pH to 8.5 pH to lift the tank with the buffer and output tanks, so that slow_hot, the noise corner, keeps its gain at 80 GHz, and steps up into the pair
-xvgat_q vga_q_lead vdd int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=8.5p ls=150p k=0.7 kh=0.5
+xvgat_i vga_i_lead vdd int_ip_lead vb_int int_in_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, centres the drawn VGA's output near 79 GHz, where the fast corner stays flat over the band, and steps up into the pair for noise
+xvgat_q vga_q_lead vdd int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5
 
 * interpolator
 xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp
 
 * output transformer
-xoutt int_op_lead vdd int_on_lead outp outct outn xfmr_ct lp=60p ls=200p k=0.7 kh=0.5   $ with the 26 pH output lines, cut from 70 pH to lift the tank with the buffer and VGA tanks
+xoutt int_op_lead vdd int_on_lead outp outct outn xfmr_ct lp=70p ls=200p k=0.7 kh=0.5   $ with the 26 pH output lines, gain near its peak at 80 GHz on the extracted interpolator (swept 45 to 200 pH)
 
 * steering bits, d high puts the slice on the signal side
 xbit_i0 ic0 vddd ntail si0 di0 gnd bitdrv

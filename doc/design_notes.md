@@ -153,6 +153,21 @@ The last two were run at the other corners too. With the 7 pH VGA primary alone,
 
 The noise figure does not move smoothly with the primaries, because calibration picks a different varactor pair and highest-gain state for each, which moves the figure by a few tenths of a dB. The set of 26 pH, 8.5 pH and 60 pH is the design now. Its side runs on the extracted core gave a noise figure of 15.59 dB at slow_hot, sign errors of 1.97, 3.13 and 2.67 degrees at tt, slow_hot and fast_cold, band phase rms of 2.05, 0.95, 4.75 and 1.56 degrees at tt, slow_hot, fast_cold and slow_cold, and a largest VCE of 1.584 V at fast_cold and 1.98 V (in the interpolator), against 1.54 V before the retune. The breakdown row keeps only 16 mV, so it is printed against its limit in the results.
 
+Before committing that set, the model's short trim bench was run on it at the four corners, and the project's trim_span row failed: 11.0, 12.2, 9.1 and 12.4 degrees at tt, slow_hot, fast_cold and slow_cold against 12, where the first tuning gives 14.2, 14.1, 13.3 and 14.9. The buffer's load tank reaches the hybrid through the buffer's base-collector capacitance, so lifting it changes the hybrid port that the varactors tune. The trim bench takes seconds, so it was swept:
+
+| buffer coil (pH) | varactor widths | trim span at tt, slow_hot, fast_cold, slow_cold (deg) |
+|---|---|---|
+| 33 | as drawn | 14.2, 14.1, 13.3, 14.9 |
+| 30 | as drawn | 13.1, 13.5, 11.5, 14.1 |
+| 29 | as drawn | 12.6, 13.2, 10.8, 13.8 |
+| 28 | as drawn | 12.1, 12.9, 10.2, 13.3 |
+| 26 | as drawn | 11.0, 12.2, 9.1, 12.4 |
+| 26 | 1.3 times | 12.7, 14.3, 10.4, 14.4 |
+| 26 | 1.4 times | 13.2, 14.8, 10.7, 14.9 |
+| 26 | 1.5 times | 13.6, 15.3, 11.0, 15.4 |
+
+Wider varactors do not restore the span at fast_cold, and a buffer coil that keeps it (over about 31 pH) gives back most of the noise gain. So the three rows pull the tanks in opposite directions: the noise figure at slow_hot wants all three tanks lifted, the interpolator's sign row at fast_cold holds the VGA tank down, and the trim span at fast_cold holds the buffer tank down. No set tried met all of them, and the design keeps its first tuning (33 pH, 10 pH, 70 pH) with the noise row open. A fix needs the buffer's Miller path to the hybrid cut (for example neutralisation of its base-collector capacitance) and the interpolator's input capacitance made equal for both signs of a half, so that the tanks can then be lifted.
+
 ## Interpolator sign row with a schematic neighbour
 The interpolator's own configuration first brought in the VGA pair as its schematic. Once the VGA transformers were retuned for the drawn VGA's output capacitance, the schematic VGA sat off tune, and the quadrant-sign departure rose to 13.4 degrees at fast_cold in the first clean-clone CI run, against 5, while the whole shifter with the extracted VGA gave 0.5 to 3.0 degrees. The configuration now includes the VGA pair's extracted netlist, which `make signoff` writes first with `signoff extract`, and the row reads 1.3 to 3.0 degrees.
 
