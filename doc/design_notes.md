@@ -151,7 +151,7 @@ The last two were run at the other corners too. With the 7 pH VGA primary alone,
 | 26 | 10 | 50 | 2.17 | 16.26 |
 | 26 | 10 | 60 | 1.72 | 16.45 |
 
-The noise figure does not move smoothly with the primaries, because calibration picks a different varactor pair and highest-gain state for each, which moves the figure by a few tenths of a dB. The set of 26 pH, 8.5 pH and 60 pH is the design now. Its side runs on the extracted core gave a noise figure of 15.59 dB at slow_hot, sign errors of 1.97, 3.13 and 2.67 degrees at tt, slow_hot and fast_cold, band phase rms of 2.05, 0.95, 4.75 and 1.56 degrees at tt, slow_hot, fast_cold and slow_cold, and a largest VCE of 1.584 V at fast_cold and 1.98 V (in the interpolator), against 1.54 V before the retune. The breakdown row keeps only 16 mV, so it is printed against its limit in the results.
+The noise figure does not move smoothly with the primaries, because calibration picks a different varactor pair and highest-gain state for each, which moves the figure by a few tenths of a dB. The set of 26 pH, 8.5 pH and 60 pH was taken next. Its side runs on the extracted core gave a noise figure of 15.59 dB at slow_hot, sign errors of 1.97, 3.13 and 2.67 degrees at tt, slow_hot and fast_cold, band phase rms of 2.05, 0.95, 4.75 and 1.56 degrees at tt, slow_hot, fast_cold and slow_cold, and a largest VCE of 1.584 V at fast_cold and 1.98 V (in the interpolator), against 1.54 V before the retune, which left the breakdown row 16 mV.
 
 Before committing that set, the model's short trim bench was run on it at the four corners, and the project's trim_span row failed: 11.0, 12.2, 9.1 and 12.4 degrees at tt, slow_hot, fast_cold and slow_cold against 12, where the first tuning gives 14.2, 14.1, 13.3 and 14.9. The buffer's load tank reaches the hybrid through the buffer's base-collector capacitance, so lifting it changes the hybrid port that the varactors tune. The trim bench takes seconds, so it was swept:
 
