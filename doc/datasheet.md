@@ -97,3 +97,16 @@ Gibrot carries the W-band phase shifter of "A 70–100 GHz direct-conversion tra
 | bias | fixed bias | PTAT currents from a 100 uA reference | the HBTs lose gain hot, and PTAT current holds the gain from -40 to 125 C |
 | passives | drawn transformers | lumped coils and transformers with Q = 10 at 80 GHz, outside the drawn core | the kit has no inductor model for ngspice |
 | calibration | per-element memory | serially loaded 198-bit table in the decoder | the same codes per state, loaded through a chain for four elements |
+
+## Model
+
+The Python model (gibrot.model) predicts each state's output from block runs of the same netlists that the sign-off simulates, the drawn vga_pair and interp from their extracted layouts. A state's output is the source EMF times the sum of the I and Q paths, each the product of three measured transfers:
+
+- the front end (hybrid, varactor banks, bias and buffer, loaded by the VGA pair), from the buffer output over the source EMF, at every varactor pair that calibration sweeps, over 76 to 84 GHz;
+- the VGA, as the 32 measured code vectors of each VGA, referred to the buffer output at full code;
+- the interpolator half, one transfer for each pair of quadrant signs, with each half's feedback into the other half's input taken out.
+
+The noise figure is the cascade of each block's own noise at its output port, through the gain after it, against the source noise through the whole chain. I and Q path noise are taken as uncorrelated.
+
+The model bench calibrates on the model at the corner's own supply and temperature, then runs the same sixteen rows through the whole extracted shifter, so the comparison costs 16 analyses. It takes 79 analyses in all.
+
