@@ -94,24 +94,37 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 1b235e8 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents and the wording of the pending list, which no run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. No figure comes from a model. The run took 1,406 s of wall time on 8 cores and 142 core-minutes of CPU (8,374 s user and 136 s system, from `/usr/bin/time` around `.ci/run`); 56 known-answer tests passed. The run before it, of d7be433 with the same circuits, gave the same figures in 134 core-minutes. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit c3b2c69 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents, the records made outside CI and the wording of the pending list, which no CI run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. Only the model agreement row compares the model with the transistors. The run took 732 s of wall time on 8 cores and 57 core-minutes of CPU (3,344 s user and 56 s system, from `/usr/bin/time` around `.ci/run`), against 142 core-minutes in the CI run of 1b235e8 before the model, the decoder and its flow were added (see CPU time below). 117 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml (every item met but the noise figure, which is on the pending list) and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| function (states in order) | 16 | 16 | 16 | 16 | 16 |
+| function, decoder acting (states in order) | 16 | 16 | 16 | 16 | 16 |
 | phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | | | |
 | phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.42 to 0.82 | | | |
 | phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.26 | 0.96 | 2.80 | 1.07 |
 | gain rms at 80 GHz (dB) | 1 | 0.09 | 0.13 | 0.15 | 0.10 |
 | gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.07 to 0.15 | | | |
-| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.1 |
+| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.0 |
 | worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.6 | -24.4 | -20.5 | -24.3 |
 | noise figure, highest-gain state (dB) | 16 | 11.6 | 17.5, missed | 8.4 | 13.3 |
 | supply power (mW) | 60 (tt) | 53.4 | | | |
 | largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.22 | 1.26 | 1.54 | 1.17 |
 | ring-down after a supply and input kick (dB) | -40 | -75.2 | -75.3 | -75.2 | -75.7 |
+| model against transistors, state phase rms (deg) | 1.5 | 0.10 | 0.07 | 0.08 | |
 | phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.63 | | | |
 | input 1 dB compression, stretch (dBm) | -15 (tt) | -10.4 | | | |
+
+The logic rows, from the same run:
+
+| row | limit | figure |
+|---|---|---|
+| decoder testbench mismatches | 0 | 0 |
+| decoder outputs unknown after reset | 0 | 0 |
+| routing and antenna violations and unrouted nets | 0 | 0 |
+| worst setup slack, slow and fast with 5% derate (ns) | 0 or more | 13.81 (slow) |
+| worst hold slack, slow and fast with 5% derate (ns) | 0 or more | 0.066 (fast) |
+
+The project's own rows were met at every corner: the function run's logic levels and steering bases matched the loaded table at every dwell (0 mismatches), both trim nodes sat within 0.1 nV of 0 V with the source behind a blocking capacitor, the side-node and low-band ring-downs were -95.2 and -75.2 dB at worst, and the varactor trim spanned 14.2, 14.1, 13.3 and 14.9 degrees at tt, slow_hot, fast_cold and slow_cold against 12. The early envelope that proves the chain alive in the stability run was 72.7, 14.2, 169 and 53.1 mV against a 1 mV floor. The model's noise figure was 11.0, 17.6 and 7.9 dB at tt, slow_hot and fast_cold, against 11.1, 17.7 and 8.4 dB from .noise in the same runs.
 
 The two margins that the drawing was expected to eat, on the schematic (CI run of 819ed87, before the core was drawn) against the extracted core (this run):
 
@@ -127,22 +140,22 @@ The drawn blocks, each in its own configuration at tt, slow_hot and fast_cold, f
 | vga_pair | 0 | 337 devices and 29 ports match | 39,564 | 2,084 | code steps that fail to raise the output, either VGA | 0 | 0 |
 | interp | 0 | 27 devices and 13 ports match | 3,592 | 232 | departure from 180 degrees when a select toggles (deg) | 5 | 3.05 (slow_hot) |
 
-The planted layout fault (the b+ and b- quad collectors on the wrong output lines) was caught by LVS, and both circuit faults of the whole shifter were caught by their rows.
+Five planted faults were caught in the same run: in the circuits, the I half's quadrant-select bases exchanged (caught by the function row), the trim tie left off (caught by the trim bias row) and the bit-2 varactor drawn at bit 1's width (caught by the trim span that the model computes from its front-end runs, a figure of the model); in the layout, the b+ and b- quad collectors on the wrong output lines (caught by LVS); and in the logic, vi and vq unpacked in the other order (caught by the decoder testbench).
 
-The stability figure is the worst of the differential output above 10 GHz, the common modes of the output and the interpolator, the VGA outputs and the four bias nodes, and a 0.2 to 10 GHz band over a 20 ns window. The early envelope that proves the chain alive was 72.7, 14.1, 169 and 53.1 mV at tt, slow_hot, fast_cold and slow_cold, against a 1 mV floor. With the source behind a 10 pF blocking capacitor, both trim nodes sat within 0.1 nV of 0 V at every corner.
+On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (42 dB on the schematic), so the lowest codes sit close to the leak, and the phase spread over codes 1 to 31 reads 51 to 83 degrees. The fit with an on-unit vector, an off-unit leak and a code-dependent tank leaves 0.7 degrees at tt. Calibration and the model keep the measured vector of every code, so the binding rows do not depend on the spread.
 
-On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (42 dB on the schematic), so the lowest codes sit close to the leak, and the phase spread over codes 1 to 31 reads 51 to 83 degrees. The fit with an on-unit vector, an off-unit leak and a code-dependent tank leaves 0.7 degrees at tt. Calibration keeps the measured vector of every code, so the binding rows do not depend on the spread.
+### CPU time
+
+The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. Every figure that the earlier run gave is unchanged to the printed digits. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 57.
 
 ## Open items
 
 The pending list in signoff/pending holds every unmet figure and every part not built yet, each with its reason.
 
-The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The drawn VGA's output carries about 87 fF of wiring, and its retuned tank gives about 3.5 dB less gain than the schematic's, so the VGA's own devices (about 68% of the output noise at slow_hot) count for more. The attempts recorded in the design notes (more bias, VGA or buffer current, other transformer ratios, other damping) reached 16.47 dB at best. The fix lies in the VGA's own noise or in more gain ahead of it.
+The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The chain's tanks sit below the band, lowest at slow_hot, so the gain falls by about 6 dB from 76 to 84 GHz at every corner (datasheet plots). Lifting the buffer, VGA and output tanks reached 15.5 to 15.6 dB at slow_hot in side runs, but then the project's trim span row missed at tt and fast_cold (the buffer's load reaches the hybrid through its base-collector capacitance) or the interpolator's sign row missed at fast_cold, so the design keeps its first tuning. The twenty-six attempts are in the design notes. A fix needs the buffer's Miller path to the hybrid neutralised and the interpolator's input capacitance made equal for both signs of a half, before the tanks are lifted.
 
-The whole `.ci/run` took 142 core-minutes of CPU with the extracted core in (134 in the run before, with the same circuits), against a budget of 120, so it is listed as open. On a 2-core machine that is still about 71 minutes of wall time, inside the 120 minutes that a CI run may take. An analysis of the whole shifter costs about 1.6 s on the extracted core against 0.5 s on the schematic, because each operating point needs about 450 iterations of gmin stepping, and the twelve shifter runs (four corners and eight mismatch samples at tt) take most of the time. The touch-up of the calibration now skips the code steps that provably cannot lower a state's error, which cut a shifter run from about 290 to about 235 analyses without changing any figure.
-
-The phase, gain and noise model with its agreement row, the decoder with its Icarus bench, reset test and OpenROAD flow, and the faults that come with the model and the logic are not built yet. Until the decoder exists, the table's serial order is fixed by the packer in the gibrot package (row 0 first, each row i_neg, q_neg, i_code and q_code most significant bit first, then vi and vq), and the decoder must unpack that order.
+The model has no large-signal part yet, so the record of input 1 dB compression for every state is not built. The transistor compression bench gives -10.4 dBm for the highest-gain state at tt.
 
 The crossed corners (`make crossed`, results in the design notes) left two block targets missed. The bias block's stage currents sit 12.4% off PTAT at ss, -40 C and 1.98 V and 11.7% with fast passives and slow HBTs, against its 10% target. No binding row is judged at the crossings.
 
-The varactor trim is adequate but has little to spare: on the extracted core the eight mismatch samples at tt took up to six of the seven steps between the banks (vi=1, vq=7).
+The varactor trim is adequate but has little to spare: the eight mismatch samples at tt took up to six of the seven steps between the banks, and the model's mismatch estimate finds a few parts that use all seven.

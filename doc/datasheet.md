@@ -110,3 +110,41 @@ The noise figure is the cascade of each block's own noise at its output port, th
 
 The model bench calibrates on the model at the corner's own supply and temperature, then runs the same sixteen rows through the whole extracted shifter, so the comparison costs 16 analyses. It takes 79 analyses in all.
 
+## Results
+
+Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit c3b2c69) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V and then evaluated at the corner.
+
+| figure | limit | tt | slow_hot | fast_cold | slow_cold | view |
+|---|---|---|---|---|---|---|
+| states in order, decoder acting | 16 | 16 | 16 | 16 | 16 | extracted |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | 0.57 | 0.50 | 0.46 | extracted |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.42 to 0.82 | | | | extracted |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.26 | 0.96 | 2.80 | 1.07 | extracted |
+| gain rms at 80 GHz (dB) | 1 | 0.09 | 0.13 | 0.15 | 0.10 | extracted |
+| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.0 | extracted |
+| worst S11, 76 to 84 GHz (dB) | -8 | -22.6 | -24.4 | -20.5 | -24.3 | extracted |
+| noise figure, highest-gain state (dB) | 16 | 11.6 | 17.5, missed | 8.4 | 13.3 | extracted |
+| supply power (mW) | 60 (tt) | 53.4 | | | | extracted |
+| largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.22 | 1.26 | 1.54 | 1.17 | extracted |
+| ring-down after a kick (dB) | -40 | -75.2 | -75.3 | -75.2 | -75.7 | extracted |
+| input 1 dB compression, highest-gain state (dBm) | -15 (tt) | -10.4 | | | | extracted |
+| state phase, model against transistors, rms (deg) | 1.5 | 0.10 | 0.07 | 0.08 | | model and extracted |
+| noise figure, model (dB) | | 11.0 | 17.6 | 7.9 | | model |
+| varactor trim span (deg) | 12 | 14.2 | 14.1 | 13.3 | 14.9 | model, from schematic front-end runs |
+| decoder setup and hold slack, 5% derate (ns) | 0 or more | 13.81 setup (slow corner), 0.066 hold (fast corner) | | | | routed decoder |
+
+The noise figure at slow_hot misses the specification. The chain's tanks sit below the band, lowest at slow_hot, so its gain falls by about 6 dB from 76 to 84 GHz (plot below). Lifting them brought the noise figure to 15.6 dB in side runs but cost the trim span and the interpolator's sign balance at fast_cold, so the design keeps its first tuning.
+
+The plots were drawn by `make plots` at commit 630c3c8, from one shifter run at each corner with the same circuits as the CI run. The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
+
+![state phase error and gain](state_phase_gain.png)
+
+![worst S11 and noise figure](s11_noise.png)
+
+The drawn blocks:
+
+![vga_pair layout](vga_pair_layout.png)
+
+![interp layout](interp_layout.png)
+
+The model's records outside CI are in the model records of this folder: the band on a 0.25 GHz grid at each corner, and a 1000-part mismatch estimate of the calibrated phase error at tt.
