@@ -130,7 +130,7 @@ Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a 
 | input 1 dB compression, highest-gain state (dBm) | -15 (tt) | -10.4 | | | | extracted |
 | state phase, model against transistors, rms (deg) | 1.5 | 0.10 | 0.07 | 0.08 | | model and extracted |
 | noise figure, model (dB) | | 11.0 | 17.6 | 7.9 | | model |
-| varactor trim span (deg) | 12 | 14.2 | 14.1 | 13.3 | 14.9 | model, from schematic front-end runs |
+| varactor trim span (deg) | 12 | 14.2 | 14.1 | 13.3 | 14.9 | model, from front-end runs |
 | decoder setup and hold slack, 5% derate (ns) | 0 or more | 13.81 setup (slow corner), 0.066 hold (fast corner) | | | | routed decoder |
 
 The noise figure at slow_hot misses the specification. The chain's tanks sit below the band, lowest at slow_hot, so its gain falls by about 6 dB from 76 to 84 GHz (plot below). Lifting them brought the noise figure to 15.6 dB in side runs but cost the trim span and the interpolator's sign balance at fast_cold, so the design keeps its first tuning.
@@ -147,4 +147,4 @@ The drawn blocks:
 
 ![interp layout](interp_layout.png)
 
-The model's records outside CI are in the model records of this folder: the band on a 0.25 GHz grid at each corner, and a 1000-part mismatch estimate of the calibrated phase error at tt.
+The model's records made outside CI (the band on a 0.25 GHz grid at each corner, and a 1000-part mismatch estimate of the calibrated phase error at tt) sit beside this datasheet, each naming the run that made it.
