@@ -1,6 +1,6 @@
 # Model sweep over the band
 
-Made by make model-band at commit e9162eb on 2026-12-20. Every figure comes from the model, built from block runs with vga_pair and interp from their extracted layouts.
+Made by make model-band at commit 630c3c8 on 2026-12-20. Every figure comes from the model, built from block runs with vga_pair and interp from their extracted layouts.
 
 ## tt
 
