@@ -187,6 +187,8 @@ Each analysis of a circuit that holds the extracted VGA pair costs about 1 s at 
 ## Front-end bench without an operating point at one mismatch sample
 For the mismatch estimate of the model, the front-end bench of the third fixed-seed sample at tt found no operating point at its eighth varactor pair: dynamic gmin stepping, true gmin stepping and source stepping all failed, after a singular-matrix warning between the I buffer's gain device and its supply diode that the nominal runs never gave. The front-end bench and the whole shifter draw their mismatch separately, because their devices come in a different order, so the whole shifter's third sample is not this draw. No fix went in. The run fails as it should, and the estimate stands on the seven samples that ran, which its record states.
 
+
+Once the front-end bench drove its static logic inputs through the driver resistance instead of kit buffers (see the CPU note below), the third sample's front end found its operating point at every varactor pair, and the record made by make model-mismatch at commit 1c20884 stands on all eight samples.
 ## CPU time of the shifter runs
 The CI run of 1b235e8 took 142 core-minutes against the budget of 120, and the twelve shifter runs took most of it. ngspice's own counters (rusage) on the whole shifter at tt showed 1,658 Newton iterations for five analyses, and 3.3 s of the 4.9 s of analysis time in loading the matrix. Two causes were found. First, the operating point at tt needs about 440 iterations of dynamic gmin stepping, where slow_hot and fast_cold need 135 to 245. Fixed gmin stepping in ten decades needs 197 at tt but fails at slow_hot, at fast_cold and at most mismatch samples. Second, the 18 kit buffers that drove the logic inputs hold 72 of the circuit's 146 PSP devices, which are the costliest to load.
 
