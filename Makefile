@@ -13,7 +13,7 @@ MODEL_CORNERS = tt slow_hot fast_cold slow_cold
 MODEL_SAMPLES = 8
 MADE_BY = at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes') on $$(date -u +%F)
 
-.PHONY: typical test decks check-decks cases check-cases decoder flow pytest signoff packages crossed layout pictures plots model-band model-mismatch
+.PHONY: typical test decks check-decks cases check-cases decoder flow pytest signoff packages crossed layout pictures plots model-band model-mismatch model-compression
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:
@@ -128,3 +128,16 @@ model-mismatch: packages layout
 	$(PYTHON) -m gibrot.model mismatch --output doc/model_mismatch.md --expected $(MODEL_SAMPLES) \
 		--note "Made by make model-mismatch $(MADE_BY). The samples' models come from block runs with vga_pair and interp from their extracted layouts." \
 		$$(ls build/records/parts/spec/model_parts/tt_sample_*/model_parameters.npz)
+
+# Input 1 dB compression of the sixteen states at tt, from the model and two
+# stepped-tone runs, beside the transistor compression bench. Outside CI; the
+# result, failed runs included, goes to doc/model_compression.md.
+model-compression: packages layout
+	@mkdir -p build/records
+	rm -rf build/records/compression build/records/compression_bench
+	-signoff sim $(RECORDS) model_compression --corner tt --out build/records/compression
+	-signoff sim $(CONFIG) compression --corner tt --out build/records/compression_bench
+	$(PYTHON) -m gibrot.linearity record --output doc/model_compression.md \
+		--model build/records/compression/spec/model_compression/tt/compression.txt \
+		--bench build/records/compression_bench/spec/compression/tt/post.log \
+		--note "Made by make model-compression $(MADE_BY). The model's parameters come from block runs with vga_pair and interp from their extracted layouts."

@@ -191,3 +191,6 @@ For the mismatch estimate of the model, the front-end bench of the third fixed-s
 The CI run of 1b235e8 took 142 core-minutes against the budget of 120, and the twelve shifter runs took most of it. ngspice's own counters (rusage) on the whole shifter at tt showed 1,658 Newton iterations for five analyses, and 3.3 s of the 4.9 s of analysis time in loading the matrix. Two causes were found. First, the operating point at tt needs about 440 iterations of dynamic gmin stepping, where slow_hot and fast_cold need 135 to 245. Fixed gmin stepping in ten decades needs 197 at tt but fails at slow_hot, at fast_cold and at most mismatch samples. Second, the 18 kit buffers that drove the logic inputs hold 72 of the circuit's 146 PSP devices, which are the costliest to load.
 
 The shifter bench now drives each static logic input through 1 kohm from its level, because the bit drivers' gates draw no DC current and the buffer sets the same level. In the side runs this gave the same outputs to five digits and cut the iterations per analysis from 332 to 231 at tt, from 260 to 77 at slow_hot and from 589 to 318 and 274 to 87 at two mismatch samples. The bench also solves the first analysis of each run on both gmin ladders and keeps the fixed one only where it converges to the same output in fewer iterations. A whole shifter run then took 128 s of CPU at tt, 80 s at slow_hot and 163 s at fast_cold on a loaded machine, with the same figures as before, against about 300 s at tt before. The static decks (interp, stability, swing, compression) use the same driver resistance through the harness_static block and printed the same figures. The power deck and the function run keep the kit buffers, the first because it reports the logic supply current and the second because the decoder drives them. Writing the last operating point back as .nodeset lines was also tried (see the note above): ngspice pins every such node on each iteration, and the analyses took 4 to 23 s.
+
+## Compression cascade under the transistor figure
+The model's input 1 dB compression first put the compression bench's state (both VGAs at code 31) at -14.55 dBm, 4.2 dB under the -10.39 dBm of the transistor compression bench. The front-end run showed why: the VGA input devices run from a fixed base voltage, so their mean current grows with the swing, and the front end's gain rises by about 4 dB up to +3 dBm before it falls. In the whole chain that expansion offsets part of the back part's compression, and a cascade of compression points cannot hold a gain that rises. The form was kept as it is, so the record is conservative and says so. Composing the two measured gain curves in dB, the front end's at the input level and the back part's at the state's linear output level, would hold the expansion from the same two runs.
