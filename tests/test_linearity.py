@@ -34,9 +34,8 @@ class TwoPartChain:
     def output(self, level_dbm, state_scale=1.0):
         # back part's 1 dB point, as an output amplitude of a linear chain
         back_amplitude = np.sqrt(2 * linearity.SOURCE_OHM * 1e-3 * 10 ** (self.back_dbm / 10))
-        linear_gain = self.front_gain * state_scale * self.back_gain
         drive = self.back_gain * state_scale * self.front(level_dbm, 1.0)
-        return limiter(drive, back_amplitude) if linear_gain else drive
+        return limiter(drive, back_amplitude)
 
     def state_gain_db(self, state_scale=1.0):
         return 20 * np.log10(self.front_gain * state_scale * self.back_gain / 0.5)
