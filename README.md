@@ -84,7 +84,7 @@ make model-band
 make model-mismatch
 ```
 
-`make model-compression` gives the model's input 1 dB compression of every state at tt from two stepped-tone block runs, beside the transistor compression bench, in doc/model_compression.md.
+`make model-compression` gives the model's input 1 dB compression of every state at tt from two stepped-tone block runs, beside the transistor compression bench, in the model records in doc/.md.
 
 `make typical`, `make test`, `make plots`, `make crossed` and the model targets install the pinned Python packages of requirements.txt first. All of them need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library and Icarus bridge (ivlng), Icarus Verilog 13, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
 
@@ -156,7 +156,7 @@ The pending list in signoff/pending holds every unmet figure and every part not 
 
 The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The chain's tanks sit below the band, lowest at slow_hot, so the gain falls by about 6 dB from 76 to 84 GHz at every corner (datasheet plots). Lifting the buffer, VGA and output tanks reached 15.5 to 15.6 dB at slow_hot in side runs, but then the project's trim span row missed at tt and fast_cold (the buffer's load reaches the hybrid through its base-collector capacitance) or the interpolator's sign row missed at fast_cold, so the design keeps its first tuning. The twenty-six attempts are in the design notes. A fix needs the buffer's Miller path to the hybrid neutralised and the interpolator's input capacitance made equal for both signs of a half, before the tanks are lifted.
 
-The model has no large-signal part yet, so the record of input 1 dB compression for every state is not built. The transistor compression bench gives -10.4 dBm for the highest-gain state at tt.
+The model's compression record (`make model-compression`, tt only) puts every calibrated state between -11.3 and -11.0 dBm of input 1 dB compression, but for the transistor compression bench's own state it gives -14.6 dBm against the transistors' -10.4 dBm. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. Its figures are therefore on the low side, and the row stays on the pending list.
 
 The crossed corners (`make crossed`, results in the design notes) left two block targets missed. The bias block's stage currents sit 12.4% off PTAT at ss, -40 C and 1.98 V and 11.7% with fast passives and slow HBTs, against its 10% target. No binding row is judged at the crossings.
 

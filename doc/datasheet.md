@@ -147,4 +147,12 @@ The drawn blocks:
 
 ![interp layout](interp_layout.png)
 
-The model's records made outside CI (the band on a 0.25 GHz grid at each corner, and a 1000-part mismatch estimate of the calibrated phase error at tt) sit beside this datasheet, each naming the run that made it.
+The model's records made outside CI sit beside this datasheet, each naming the run that made it:
+
+| record | result |
+|---|---|
+| band, 0.25 GHz grid, each corner, calibrated at 27 C and 1.8 V | worst phase rms 1.56, 1.09, 2.97 and 1.27 degrees at tt, slow_hot, fast_cold and slow_cold |
+| 1000-part mismatch estimate at tt, from eight fixed-seed samples | calibrated phase rms 0.60 degrees median, 1.09 worst, no part over 2 |
+| input 1 dB compression of every state at tt | -11.3 to -11.0 dBm, but 4.2 dB under the transistor bench for its own state (see below) |
+
+The compression record is pessimistic. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. Use the transistor figure of -10.4 dBm for the highest-gain state at tt.
