@@ -96,7 +96,7 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit c3b2c69 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents, the records made outside CI and the wording of the pending list, which no CI run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. Only the model agreement row compares the model with the transistors. The run took 732 s of wall time on 8 cores and 57 core-minutes of CPU (3,344 s user and 56 s system, from `/usr/bin/time` around `.ci/run`), against 142 core-minutes in the CI run of 1b235e8 before the model, the decoder and its flow were added (see CPU time below). 117 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml (every item met but the noise figure, which is on the pending list) and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit cc87242 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents, which no CI run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. Only the model agreement row compares the model with the transistors. The run took 824 s of wall time on 8 cores and 66 core-minutes of CPU (3,887 s user and 67 s system, from `/usr/bin/time` around `.ci/run`), against 142 core-minutes in the CI run of 1b235e8 before the model, the decoder and its flow were added (see CPU time below). The CI run of c3b2c69 just before it, with the same benches and circuits, gave the same figures in 57 core-minutes. 146 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml (every item met but the noise figure, which is on the pending list) and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
@@ -148,7 +148,7 @@ On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (
 
 ### CPU time
 
-The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. Every figure that the earlier run gave is unchanged to the printed digits. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 57.
+The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. Every figure that the earlier run gave is unchanged to the printed digits. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 66.
 
 ## Open items
 
