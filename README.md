@@ -148,13 +148,13 @@ On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (
 
 ### CPU time
 
-The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. Every figure that the earlier run gave is unchanged to the printed digits. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 66.
+The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. The binding figures of the earlier run came out the same to the printed digits, except the mean gain at slow_cold (9.0 dB against 9.1) and the stability run's early envelope at slow_hot (14.2 mV against 14.1), where calibration and the solver landed a little differently. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 66.
 
 ## Open items
 
 The pending list in signoff/pending holds every unmet figure and every part not built yet, each with its reason.
 
-The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The chain's tanks sit below the band, lowest at slow_hot, so the gain falls by about 6 dB from 76 to 84 GHz at every corner (datasheet plots). Lifting the buffer, VGA and output tanks reached 15.5 to 15.6 dB at slow_hot in side runs, but then the project's trim span row missed at tt and fast_cold (the buffer's load reaches the hybrid through its base-collector capacitance) or the interpolator's sign row missed at fast_cold, so the design keeps its first tuning. The twenty-six attempts are in the design notes. A fix needs the buffer's Miller path to the hybrid neutralised and the interpolator's input capacitance made equal for both signs of a half, before the tanks are lifted.
+The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The chain's tanks sit below the band, lowest at slow_hot, so the gain falls by about 6 dB from 76 to 84 GHz at every corner (datasheet plots). Lifting the buffer, VGA and output tanks reached 15.5 to 15.6 dB at slow_hot in side runs, but then the project's trim span row missed at tt and fast_cold (the buffer's load reaches the hybrid through its base-collector capacitance) or the interpolator's sign row missed at fast_cold, so the design keeps its first tuning. The twenty-seven attempts that ran the noise figure are in the design notes. A fix needs the buffer's Miller path to the hybrid neutralised and the interpolator's input capacitance made equal for both signs of a half, before the tanks are lifted.
 
 The model's compression record (`make model-compression`, tt only) puts every calibrated state between -11.3 and -11.0 dBm of input 1 dB compression, but for the transistor compression bench's own state it gives -14.6 dBm against the transistors' -10.4 dBm. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. Its figures are therefore on the low side, and the row stays on the pending list.
 

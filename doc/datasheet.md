@@ -106,6 +106,8 @@ The Python model (gibrot.model) predicts each state's output from block runs of 
 - the VGA, as the 32 measured code vectors of each VGA, referred to the buffer output at full code;
 - the interpolator half, one transfer for each pair of quadrant signs, with each half's feedback into the other half's input taken out.
 
+The front end is a block run of its own. The VGA and interpolator transfers are read at their ports inside runs of the whole shifter: the VGA vectors from runs with both VGAs at the same code, the interpolator's from runs with one path at full code and the other at zero. The agreement row therefore shows how well the blocks compose into states that were never run whole (the calibrated states mix unequal I and Q codes), not a model built from stand-alone block benches of the VGA and the interpolator.
+
 The noise figure is the cascade of each block's own noise at its output port, through the gain after it, against the source noise through the whole chain. I and Q path noise are taken as uncorrelated.
 
 The model bench calibrates on the model at the corner's own supply and temperature, then runs the same sixteen rows through the whole extracted shifter, so the comparison costs 16 analyses. It takes 79 analyses in all.

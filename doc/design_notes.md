@@ -196,3 +196,6 @@ The shifter bench now drives each static logic input through 1 kohm from its lev
 
 ## Compression cascade under the transistor figure
 The model's input 1 dB compression first put the compression bench's state (both VGAs at code 31) at -14.55 dBm, 4.2 dB under the -10.39 dBm of the transistor compression bench. The front-end run showed why: the VGA input devices run from a fixed base voltage, so their mean current grows with the swing, and the front end's gain rises by about 4 dB up to +3 dBm before it falls. In the whole chain that expansion offsets part of the back part's compression, and a cascade of compression points cannot hold a gain that rises. The form was kept as it is, so the record is conservative and says so. Composing the two measured gain curves in dB, the front end's at the input level and the back part's at the state's linear output level, would hold the expansion from the same two runs.
+
+## Model parameters read inside the whole shifter
+A review of the model before release found that its VGA and interpolator transfers are not taken from stand-alone block benches. The model bench reads them at the block ports inside runs of the whole shifter (both VGAs at one code, and one path alone at each sign pair), and only the front end (hybrid, varactor banks, bias and buffers into the VGA pair) is a block run of its own. The agreement row (0.07 to 0.10 degrees) therefore tests how the measured transfers compose into the calibrated states, which mix unequal I and Q codes and were never run whole before the comparison. It is not yet a model from block benches with their neighbours as loads. The datasheet says so, and the gap stands on the pending list as model_blocks.
