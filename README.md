@@ -96,29 +96,29 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit cc87242 (2026-12-20), beside a copy of the shared folder, with an empty HOME and CI=true. The commits after it change only the documents, which no CI run reads for a figure. The drawn vga_pair and interp were simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port were modelled as coils at the top level, and the other blocks were schematics. Only the model agreement row compares the model with the transistors. The run took 824 s of wall time on 8 cores and 66 core-minutes of CPU (3,887 s user and 67 s system, from `/usr/bin/time` around `.ci/run`), against 142 core-minutes in the CI run of 1b235e8 before the model, the decoder and its flow were added (see CPU time below). The CI run of c3b2c69 just before it, with the same benches and circuits, gave the same figures in 57 core-minutes. 146 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml (every item met but the noise figure, which is on the pending list) and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 675d15e (2026-12-20, `git clone . /tmp/clean && cd /tmp/clean && /usr/bin/time -v bash .ci/run`). The commits after it change only the documents, which no CI run reads for a figure. The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run took 817 s of wall time on 8 cores and 61 core-minutes of CPU (3,615 s user and 64 s system, from `/usr/bin/time`), so a 2-core machine lands it in about 31 minutes. Nothing sat beside that clone, so signoff's lock comparison had nothing to compare (not applicable). The run of cc87242 just before it, with a copy of the shared folder beside the clone, an empty HOME and CI=true, passed the lock comparison and gave the same figures in 66 core-minutes, and the run of c3b2c69 with the same benches in 57. 146 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml (every item met but the noise figure, which is on the pending list, and all four of its planted faults caught) and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml. The CI run of 1b235e8, before the model, the decoder and its flow were added, took 142 core-minutes (see CPU time below).
 
-| row | limit | tt | slow_hot | fast_cold | slow_cold |
-|---|---|---|---|---|---|
-| function, decoder acting (states in order) | 16 | 16 | 16 | 16 | 16 |
-| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | | | |
-| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.42 to 0.82 | | | |
-| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.26 | 0.96 | 2.80 | 1.07 |
-| gain rms at 80 GHz (dB) | 1 | 0.09 | 0.13 | 0.15 | 0.10 |
-| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.07 to 0.15 | | | |
-| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.0 |
-| worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.6 | -24.4 | -20.5 | -24.3 |
-| noise figure, highest-gain state (dB) | 16 | 11.6 | 17.5, missed | 8.4 | 13.3 |
-| supply power (mW) | 60 (tt) | 53.4 | | | |
-| largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.22 | 1.26 | 1.54 | 1.17 |
-| ring-down after a supply and input kick (dB) | -40 | -75.2 | -75.3 | -75.2 | -75.7 |
-| model against transistors, state phase rms (deg) | 1.5 | 0.10 | 0.07 | 0.08 | |
-| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.63 | | | |
-| input 1 dB compression, stretch (dBm) | -15 (tt) | -10.4 | | | |
+| row | limit | tt | slow_hot | fast_cold | slow_cold | view |
+|---|---|---|---|---|---|---|
+| function, decoder acting (states in order) | 16 | 16 | 16 | 16 | 16 | extracted |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | | | | extracted |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.42 to 0.82 | | | | extracted |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.26 | 0.96 | 2.80 | 1.07 | extracted |
+| gain rms at 80 GHz (dB) | 1 | 0.09 | 0.13 | 0.15 | 0.10 | extracted |
+| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.07 to 0.15 | | | | extracted |
+| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.0 | extracted |
+| worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.6 | -24.4 | -20.5 | -24.3 | extracted |
+| noise figure, highest-gain state (dB) | 16 | 11.6 | 17.5, missed | 8.4 | 13.3 | extracted |
+| supply power (mW) | 60 (tt) | 53.4 | | | | extracted |
+| largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.22 | 1.26 | 1.54 | 1.17 | extracted |
+| ring-down after a supply and input kick (dB) | -40 | -75.2 | -75.3 | -75.2 | -75.7 | extracted |
+| model against transistors, state phase rms (deg) | 1.5 | 0.10 | 0.07 | 0.08 | | model and extracted |
+| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.63 | | | | extracted |
+| input 1 dB compression, stretch (dBm) | -15 (tt) | -10.4 | | | | extracted |
 
 The logic rows, from the same run:
 
-| row | limit | figure |
+| row | limit | figure (RTL in Icarus, routed decoder for the flow) |
 |---|---|---|
 | decoder testbench mismatches | 0 | 0 |
 | decoder outputs unknown after reset | 0 | 0 |
@@ -148,7 +148,7 @@ On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (
 
 ### CPU time
 
-The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. The binding figures of the earlier run came out the same to the printed digits, except the mean gain at slow_cold (9.0 dB against 9.1) and the stability run's early envelope at slow_hot (14.2 mV against 14.1), where calibration and the solver landed a little differently. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 66.
+The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. The binding figures of the earlier run came out the same to the printed digits, except the mean gain at slow_cold (9.0 dB against 9.1) and the stability run's early envelope at slow_hot (14.2 mV against 14.1), where calibration and the solver landed a little differently. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 61.
 
 ## Open items
 
