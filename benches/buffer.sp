@@ -49,13 +49,14 @@ iprobe_out 0 out_alone dc 0 ac 1
 .control
 
 * keep the DC results across plots
-let dc = vector(3)
+let dc = vector(4)
 
 * measure the operating point
 op
-let dc[0] = v(out)
-let dc[1] = v(vdd) - v(xbuffer.supply)
+let dc[0] = v(xbuffer.fold)
+let dc[1] = v(out) - v(xbuffer.fold)
 let dc[2] = 1000*i(vsense_buffer)
+let dc[3] = v(vdd) - v(xbuffer.supply)
 
 * measure at 80 GHz
 ac lin 1 80e9 80e9
@@ -67,10 +68,12 @@ let zin_im = imag(zin)
 let zout_re = real(v(out_alone))
 let zout_im = imag(v(out_alone))
 let vce = dc[0]
-let vce_diode = dc[1]
+let vce_cascode = dc[1]
 let current = dc[2]
+let supply_drop = dc[3]
 echo "buffer_vce_v = $&vce"
-echo "buffer_diode_vce_v = $&vce_diode"
+echo "buffer_cascode_vce_v = $&vce_cascode"
+echo "buffer_supply_drop_v = $&supply_drop"
 echo "buffer_current_ma = $&current"
 echo "buffer_gain_db = $&gain_db"
 echo "buffer_zin_re_ohm = $&zin_re"

@@ -12,11 +12,21 @@ xbias vb base gnd rppd w=2u l=1.8u b=0   $ 270 ohm, about 1.3 mV of base-current
 cw_base base gnd 3f
 
 * gain device
-xamp out base gnd gnd npn13G2 Nx=6   $ 4.5 mA at the vb_buf reference density, sized for noise at slow_hot
+xamp fold base gnd gnd npn13G2 Nx=6   $ 4.5 mA at the vb_buf reference density, sized for noise at slow_hot
+cw_fold fold gnd 2f
+
+* cascode
+* The common-base device holds the gain device's collector still, so the load
+* tank no longer reaches the hybrid through the base-collector capacitance.
+xcascode out cascode_base fold gnd npn13G2 Nx=6   $ same density as the gain device
+xcascode_feed vdd cascode_base gnd rppd w=1u l=1u b=0   $ about 330 ohm, under 10 mV of base-current drop hot
+xcascode_bypass cascode_base gnd cap_cmim w=26u l=26u   $ 1 pF, 2 ohm at 80 GHz
 
 * load coil and local supply
-xload supply out coil l={lload}   $ 33 pH default tunes out the VGA input at 80 GHz
-xdiode vdd vdd supply gnd npn13G2 Nx=12   $ same density as the gain device, VCE 0.7 to 1.2 V over the corners
+* The coil returns to its own decoupled node, so that the tank current does not
+* close a loop through the shared vdd line.
+xload supply out coil l={lload}   $ tunes out the VGA input and the cascode output
+xsupply_feed vdd supply gnd rppd w=40u l=1.27u b=0   $ 10 ohm, 45 mV at 4.5 mA
 xdecouple supply gnd cap_cmim w=36u l=36u   $ 2 pF, about 1 ohm at 80 GHz
 cw_out out gnd 4f
 .ends buffer

@@ -34,11 +34,18 @@ xwire_qn int_qn_lead int_qn coil l=40p
 xwire_op int_op int_op_lead coil l=26p   $ Metal3 collector columns into TopMetal2 lines
 xwire_on int_on int_on_lead coil l=26p
 
+* VGA primary supplies
+* Each primary returns to its own decoupled node, as the buffer coils do.
+xvga_feed_i vdd vga_supply_i gnd rppd w=40u l=1.27u b=0   $ 10 ohm, 45 mV at full code
+xvga_feed_q vdd vga_supply_q gnd rppd w=40u l=1.27u b=0
+xvga_decouple_i vga_supply_i gnd cap_cmim w=36u l=36u   $ 2 pF, about 1 ohm at 80 GHz
+xvga_decouple_q vga_supply_q gnd cap_cmim w=36u l=36u
+
 * VGA transformers, secondary centre tap at vb_int
 * The Q secondary is wound the other way, so Q leads I at the output and the
 * states turn the way the table counts.
-xvgat_i vga_i_lead vdd int_ip_lead vb_int int_in_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, centres the drawn VGA's output near 79 GHz, where the fast corner stays flat over the band, and steps up into the pair for noise
-xvgat_q vga_q_lead vdd int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5
+xvgat_i vga_i_lead vga_supply_i int_ip_lead vb_int int_in_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5   $ with the 12 pH outi wire, centres the drawn VGA's output near 79 GHz, where the fast corner stays flat over the band, and steps up into the pair for noise
+xvgat_q vga_q_lead vga_supply_q int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=10p ls=150p k=0.7 kh=0.5
 
 * interpolator
 xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp
