@@ -1,7 +1,7 @@
 * I/Q buffer stage
 .include models/coils.sp
 
-.subckt buffer in out vdd vb gnd lload=33p
+.subckt buffer in out vdd vb gnd lload=25p
 
 * Keep the bias resistor near 270 ohm. The bias block's replica makes up for
 * the drop across this value only, so a change here must go there too.
@@ -25,7 +25,7 @@ xcascode_bypass cascode_base gnd cap_cmim w=26u l=26u   $ 1 pF, 2 ohm at 80 GHz
 * load coil and local supply
 * The coil returns to its own decoupled node, so that the tank current does not
 * close a loop through the shared vdd line.
-xload supply out coil l={lload}   $ tunes out the VGA input and the cascode output
+xload supply out coil l={lload}   $ 25 pH puts the tank at 77 to 85 GHz over the corners, a little high against the VGA node below the band
 xsupply_feed vdd supply gnd rppd w=40u l=1.27u b=0   $ 10 ohm, 45 mV at 4.5 mA
 xdecouple supply gnd cap_cmim w=36u l=36u   $ 2 pF, about 1 ohm at 80 GHz
 cw_out out gnd 4f

@@ -9,7 +9,7 @@
 xwinding rfin outq outi isolated xfmr lp=119p ls=119p k=0.67   $ 3 dB split at 80 GHz into the buffer loads
 
 * Coupling caps
-xcouple_in rfin outi cap_cmim w=3.78u l=3.78u   $ 22 fF, sets the I to Q phase with the Nx=6 buffer load
+xcouple_in rfin outi cap_cmim w=3.53u l=3.53u   $ 19 fF, sets the I to Q phase with the cascode buffer load
 xcouple_out outq isolated cap_cmim w=6.1u l=6.1u   $ 57 fF, sets the I to Q amplitude
 
 * Shunt caps
@@ -17,7 +17,7 @@ xcouple_out outq isolated cap_cmim w=6.1u l=6.1u   $ 57 fF, sets the I to Q ampl
 * varactor bank already exceed the port capacitance the hybrid needs there,
 * and the ends were sized with those loads in place.
 xshunt_in rfin gnd cap_cmim w=3.2u l=3.2u   $ 16 fF, input match, keeps s11 under -18 dB at fast_cold
-xshunt_isolated isolated gnd cap_cmim w=3.2u l=3.2u   $ 16 fF, isolated port match, trims I to Q amplitude to 0 dB
+xshunt_isolated isolated gnd cap_cmim w=3.05u l=3.05u   $ 14.5 fF, isolated port match, centres I to Q amplitude over the corners
 
 * Isolated port termination
 * Use rppd, not rsil, so that the termination barely moves with temperature.

@@ -51,7 +51,7 @@ xvgat_q vga_q_lead vga_supply_q int_qn_lead vb_int int_qp_lead xfmr_ct2 lp=10p l
 xinterp int_ip int_in int_qp int_qn int_op int_on sia sib sqa sqb vb_int vdd gnd interp
 
 * output transformer
-xoutt int_op_lead vdd int_on_lead outp outct outn xfmr_ct lp=70p ls=200p k=0.7 kh=0.5   $ with the 26 pH output lines, gain near its peak at 80 GHz on the extracted interpolator (swept 45 to 200 pH)
+xoutt int_op_lead vdd int_on_lead outp outct outn xfmr_ct lp=40p ls=200p k=0.7 kh=0.5   $ with the 26 pH output lines, centres the interpolator tank over the corners (75.9 to 82.2 GHz)
 
 * steering bits, d high puts the slice on the signal side
 xbit_i0 ic0 vddd ntail si0 di0 gnd bitdrv
