@@ -265,3 +265,68 @@ def phase_rms_band_worst_deg(responses, target_deg):
 def s11_worst_db(port_voltages, emf=1.0):
     """Worst return loss over every state and frequency."""
     return float(np.max(s11_db(port_voltages, emf)))
+
+
+def peak_db(freqs, response):
+    """Frequency and level in dB of a response's peak, and whether it lies on an edge.
+
+    The peak is a parabola on dB through the largest point and its two
+    neighbours. When the largest point is the first or the last, that point is
+    returned as it is and flagged, because the true peak lies outside the sweep.
+    """
+    freqs = _finite("frequencies", freqs)
+    response = _finite("response", response, freqs.size)
+    if freqs.ndim != 1 or freqs.size < 3:
+        raise MeasureError("a peak needs at least three frequencies")
+    if np.any(np.diff(freqs) <= 0):
+        raise MeasureError("frequencies do not increase")
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasureError("the response is zero at some frequency")
+    level = 20 * np.log10(magnitude)
+    top = int(np.argmax(level))
+    if top in (0, freqs.size - 1):
+        return float(freqs[top]), float(level[top]), True
+
+    # fit around the largest point
+    near = slice(top - 1, top + 2)
+    scale = freqs[top + 1] - freqs[top - 1]
+    offset = (freqs[near] - freqs[top]) / scale
+    curve, slope, value = np.polyfit(offset, level[near], 2)
+    if curve >= 0:
+        return float(freqs[top]), float(level[top]), False
+    vertex = -slope / (2 * curve)
+    return float(freqs[top] + vertex * scale), float(value - slope ** 2 / (4 * curve)), False
+
+
+def two_input_transfers(inputs, outputs, least_independence=0.05):
+    """Transfers of a linear stage with two inputs, from two runs.
+
+    inputs[run] is the pair (first input, second input) over frequency and
+    outputs[run] the output. At each frequency out = first * a + second * b is
+    solved for a and b. The runs must differ in the ratio of their inputs, so a
+    determinant under least_independence of its largest possible size fails.
+    """
+    try:
+        inputs = _finite("inputs", np.array(inputs, dtype=complex))
+        outputs = _finite("outputs", np.array(outputs, dtype=complex))
+    except ValueError as error:
+        raise MeasureError(f"inputs and outputs must be runs over the same frequencies: {error}")
+    if inputs.ndim != 3 or inputs.shape[:2] != (2, 2):
+        raise MeasureError("inputs must be two runs of two inputs over frequency")
+    if outputs.shape != (2, inputs.shape[2]):
+        raise MeasureError("outputs must be two runs over the inputs' frequencies")
+    (first_a, second_a), (first_b, second_b) = inputs
+    determinant = first_a * second_b - first_b * second_a
+    largest = np.abs(first_a * second_b) + np.abs(first_b * second_a)
+    if np.any(np.abs(determinant) < least_independence * largest):
+        raise MeasureError("the two runs do not tell the inputs apart")
+    first = (outputs[0] * second_b - outputs[1] * second_a) / determinant
+    second = (first_a * outputs[1] - first_b * outputs[0]) / determinant
+    return first, second
+
+
+def gain_change_db(response, emf=1.0):
+    """Largest minus smallest gain over the points of a response."""
+    gains = gain_db(response, emf)
+    return float(gains.max() - gains.min())

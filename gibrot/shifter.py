@@ -2,15 +2,18 @@
 
 import os
 import sys
+import time
 
 import numpy as np
 
-from gibrot import calibrate, measure, table
+from gibrot import breakdown, calibrate, measure, table
 from gibrot.session import Session, SpiceError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CAL_FREQ = 80e9
 BAND = np.arange(76e9, 84.5e9, 1e9)
+WIDE = np.arange(60e9, 100.25e9, 0.5e9)
+BAND_GAIN_POINTS = (76e9, 80e9, 84e9)
 CAL_VDD, CAL_VDDD, CAL_TEMP = 1.8, 1.2, 27.0
 SOURCE_OHM = 50.0
 DRIVER_OHM = 1e3
@@ -150,6 +153,20 @@ class Bench:
         output = self.session.vector("outp") - self.session.vector("outn")
         return output, self.session.vector("port")
 
+    def wide(self, row, vi, vq, nodes):
+        """Voltages of the named nodes over the wide sweep."""
+        self.state(row, vi, vq)
+        self.session.command("destroy all")
+        self.analyse(f"ac lin {len(WIDE)} {WIDE[0]} {WIDE[-1]}")
+        self.runs += 1
+        if not np.allclose(self.session.vector("frequency").real, WIDE, rtol=1e-9):
+            raise SpiceError("the wide sweep ran on other frequencies than asked")
+        voltages = {node: self.session.vector(node) for node in nodes}
+        for node, values in voltages.items():
+            if values.size != len(WIDE):
+                raise SpiceError(f"{node} has {values.size} points for {len(WIDE)} frequencies")
+        return voltages
+
     def output(self, row, vi, vq):
         return self.ac(row, vi, vq, [CAL_FREQ])[0][0]
 
@@ -166,6 +183,15 @@ class Bench:
 
     def noise_figure(self, row, vi, vq):
         return float(self.noise_figures(row, vi, vq, [CAL_FREQ])[0])
+
+    def noise_shares(self, row, vi, vq, freq, connections):
+        """Each block's share of the output noise of one state at one frequency."""
+        self.state(row, vi, vq)
+        self.session.command("destroy all")
+        # One point per summary keeps each device's output noise in the plot.
+        self.analyse(f"noise v(outp,outn) vsource lin 1 {freq} {freq} 1")
+        self.runs += 1
+        return breakdown.measure(self.session, connections)
 
     def resistor_noise_ratio(self):
         """Noise of a lone 1 kohm-class rppd against 4kTR, which must be near 1."""
@@ -220,7 +246,90 @@ def evaluate(bench, calibrated, log, record=None):
     for state in range(table.STATES):
         figures[f"phase_error_state{state}_deg"] = float(errors[state])
         figures[f"gain_state{state}_db"] = float(gains[state])
-    return figures, responses[:, center]
+    return figures, responses[:, center], strongest, responses[int(np.argmax(gains))]
+
+
+STAGE_NODES = ["xdut.hyb_i", "xdut.hyb_q", "xdut.buf_i", "xdut.buf_q", "xdut.vga_i", "xdut.vga_q",
+               "xdut.int_ip", "xdut.int_in", "xdut.int_qp", "xdut.int_qn", "xdut.int_op", "xdut.int_on",
+               "outp", "outn"]
+
+
+def stage_transfers(first, second):
+    """Transfer of each stage over the wide sweep, from two runs of one state.
+
+    The second run differs from the first in one VGA code only. The
+    interpolator's output holds both halves, so its ratio over one input is not
+    that half's own. Each half's transfer is solved from the two runs instead.
+    """
+    def differential(run, positive, negative):
+        return run[positive] - run[negative]
+
+    interp_i, interp_q = measure.two_input_transfers(
+        [[differential(run, "xdut.int_ip", "xdut.int_in"), differential(run, "xdut.int_qp", "xdut.int_qn")]
+         for run in (first, second)],
+        [differential(run, "xdut.int_op", "xdut.int_on") for run in (first, second)])
+    output = differential(first, "outp", "outn")
+    return {
+        "buffer_i": first["xdut.buf_i"] / first["xdut.hyb_i"],
+        "buffer_q": first["xdut.buf_q"] / first["xdut.hyb_q"],
+        "vga_node_i": first["xdut.vga_i"] / first["xdut.buf_i"],
+        "vga_node_q": first["xdut.vga_q"] / first["xdut.buf_q"],
+        "vga_xfmr_i": differential(first, "xdut.int_ip", "xdut.int_in") / first["xdut.vga_i"],
+        "vga_xfmr_q": differential(first, "xdut.int_qp", "xdut.int_qn") / first["xdut.vga_q"],
+        "interp_i": interp_i,
+        "interp_q": interp_q,
+        "output_xfmr": output / differential(first, "xdut.int_op", "xdut.int_on"),
+        # incident wave of the port, half the source EMF
+        "chain": output / 0.5,
+    }
+
+
+def one_vga_at_zero(row):
+    """The same state with one VGA at code 0, for the second run of the separation."""
+    if row.q_code > 0:
+        return table.Row(row.i_code, 0, row.i_neg, row.q_neg)
+    return table.Row(0, row.q_code, row.i_neg, row.q_neg)
+
+
+def tuning(bench, calibrated, strongest, band_response, folder, log):
+    """Stage peaks, band gains and the noise breakdown of the strongest state."""
+    figures = {}
+    vi, vq = calibrated.vi, calibrated.vq
+
+    # read the band gains
+    for freq in BAND_GAIN_POINTS:
+        index = int(np.argmin(np.abs(BAND - freq)))
+        if abs(BAND[index] - freq) > 1e6:
+            raise measure.MeasureError(f"the band holds no point at {freq / 1e9:g} GHz")
+        figures[f"gain_strongest_{freq / 1e9:.0f}g_db"] = float(measure.gain_db(band_response[index:index + 1])[0])
+    figures["gain_band_change_db"] = measure.gain_change_db(band_response)
+
+    # find each stage's peak
+    start = time.process_time()
+    first = bench.wide(strongest, vi, vq, STAGE_NODES)
+    second = bench.wide(one_vga_at_zero(strongest), vi, vq, STAGE_NODES)
+    log(f"wide sweeps: {time.process_time() - start:.1f} s of CPU")
+    for stage, transfer in stage_transfers(first, second).items():
+        freq, level, edge = measure.peak_db(WIDE, transfer)
+        figures[f"peak_{stage}_ghz"] = freq / 1e9
+        figures[f"peak_{stage}_at_edge"] = int(edge)
+        where = "largest at the sweep's edge," if edge else "peak at"
+        log(f"  {stage}: {where} {freq / 1e9:.2f} GHz, {level:.1f} dB")
+
+    # share out the output noise
+    start = time.process_time()
+    with open(environment("SIGNOFF_NETLIST")) as source:
+        connections = breakdown.instances(source.read())
+    ranked, total = bench.noise_shares(strongest, vi, vq, CAL_FREQ, connections)
+    log(f"noise breakdown: {time.process_time() - start:.1f} s of CPU")
+    heading = (f"share of the output noise power at {CAL_FREQ / 1e9:g} GHz, strongest state "
+               f"(I code {strongest.i_code}, Q code {strongest.q_code}, ineg {strongest.i_neg}, "
+               f"qneg {strongest.q_neg}), {total:.4g} V/sqrt(Hz) in all")
+    with open(os.path.join(folder, "breakdown.txt"), "w") as record:
+        record.write(breakdown.table(ranked, heading))
+    for group, share in ranked[:6]:
+        log(f"  {group}: {share:.1f}%")
+    return figures
 
 
 def main():
@@ -251,11 +360,15 @@ def main():
         # evaluate at the corner
         log(f"evaluating at {vdd} V, {temp:g} C")
         bench.condition(vdd, vddd, temp)
-        figures, _ = evaluate(bench, calibrated, log, os.path.join(folder, "band.txt"))
+        figures, _, strongest, band_response = evaluate(bench, calibrated, log, os.path.join(folder, "band.txt"))
+
+        # place the tanks and share out the noise
+        log("sweeping the strongest state from 60 to 100 GHz")
+        figures.update(tuning(bench, calibrated, strongest, band_response, folder, log))
         ladder = "fixed" if bench.ladder == FIXED_LADDER else "dynamic"
         log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks")
         figures["analyses"] = bench.runs
-    except (SpiceError, measure.MeasureError, calibrate.CalibrationError) as error:
+    except (SpiceError, measure.MeasureError, calibrate.CalibrationError, breakdown.BreakdownError) as error:
         raise SystemExit(f"shifter bench: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

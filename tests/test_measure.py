@@ -282,3 +282,81 @@ def test_ring_live_chain_with_early_tail_in_either_size_order():
     assert measure.ring_db(time, wave, 0.0) == pytest.approx(20 * np.log10(late / early), abs=1e-9)
     time, wave = kicked(tail=0.1, peak=5e-3)
     assert measure.ring_db(time, wave, 0.0) < -40
+
+
+def resonance(freqs, centre, quality=5.0):
+    """Parallel tank's impedance, normalised to 1 at its centre."""
+    detune = freqs / centre - centre / freqs
+    return 1 / (1 + 1j * quality * detune)
+
+
+def test_peak_of_a_resonance_between_grid_points():
+    freqs = np.arange(60e9, 100.5e9, 1e9)
+    for centre in (77.3e9, 82.7e9):
+        freq, level, edge = measure.peak_db(freqs, 4 * resonance(freqs, centre))
+        assert not edge
+        assert freq == pytest.approx(centre, abs=0.05e9)
+        assert level == pytest.approx(20 * np.log10(4), abs=0.01)
+
+
+def test_peak_of_a_sampled_parabola_is_exact():
+    freqs = np.arange(70e9, 90.5e9, 1e9)
+    level = 10 - 0.02 * ((freqs - 81.4e9) / 1e9) ** 2
+    freq, peak, edge = measure.peak_db(freqs, 10 ** (level / 20))
+    assert freq == pytest.approx(81.4e9, abs=1e3)
+    assert peak == pytest.approx(10.0, abs=1e-9)
+    assert not edge
+
+
+def test_peak_at_either_edge_is_flagged():
+    freqs = np.arange(60e9, 100.5e9, 1e9)
+    freq, level, edge = measure.peak_db(freqs, resonance(freqs, 55e9))
+    assert edge and freq == 60e9
+    assert level == pytest.approx(20 * np.log10(abs(resonance(np.array([60e9]), 55e9)[0])), abs=1e-9)
+    freq, _, edge = measure.peak_db(freqs, resonance(freqs, 105e9))
+    assert edge and freq == 100e9
+
+
+def test_peak_rejects_garbled_input():
+    freqs = np.arange(60e9, 100.5e9, 1e9)
+    with pytest.raises(measure.MeasureError):
+        measure.peak_db(freqs, resonance(freqs, 80e9)[:-1])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_db(freqs[::-1], resonance(freqs, 80e9))
+    with pytest.raises(measure.MeasureError):
+        measure.peak_db(freqs[:2], [1.0, 2.0])
+    with pytest.raises(measure.MeasureError):
+        measure.peak_db(freqs, np.where(freqs == 70e9, np.nan, 1.0))
+
+
+def test_two_input_transfers_known_answer():
+    freqs = np.arange(60e9, 100.5e9, 5e9)
+    first_gain, second_gain = 3 * resonance(freqs, 78e9), -2j * resonance(freqs, 84e9)
+    inputs = [[0.8 * np.exp(0.3j) * np.ones(freqs.size), 0.5j * np.ones(freqs.size)],
+              [0.8 * np.exp(0.3j) * np.ones(freqs.size), 0.02 * np.ones(freqs.size)]]
+    outputs = [first * first_gain + second * second_gain for first, second in inputs]
+    first, second = measure.two_input_transfers(inputs, outputs)
+    assert np.allclose(first, first_gain) and np.allclose(second, second_gain)
+
+    # the runs in the other order give the same transfers
+    first, second = measure.two_input_transfers(inputs[::-1], outputs[::-1])
+    assert np.allclose(first, first_gain) and np.allclose(second, second_gain)
+
+
+def test_two_input_transfers_need_runs_that_differ():
+    ones = np.ones(4)
+    inputs = [[ones, 0.5 * ones], [2 * ones, ones]]
+    with pytest.raises(measure.MeasureError):
+        measure.two_input_transfers(inputs, [ones, 2 * ones])
+    with pytest.raises(measure.MeasureError):
+        measure.two_input_transfers([[ones, ones]], [ones])
+    with pytest.raises(measure.MeasureError):
+        measure.two_input_transfers([[ones, ones], [ones, -ones]], [ones, ones[:3]])
+
+
+def test_gain_change_either_order():
+    rising = 0.5 * 10 ** (np.array([10.0, 12.0, 13.5]) / 20)
+    assert measure.gain_change_db(rising) == pytest.approx(3.5, abs=1e-9)
+    assert measure.gain_change_db(rising[::-1]) == pytest.approx(3.5, abs=1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.gain_change_db([])
