@@ -13,12 +13,17 @@ TOLERANCE = 1e-3
 SHIFTER_BLOCKS = [
     (r"xhybrid$", "hybrid"),
     (r"xtrim_[iq]$", "varactor banks"),
-    (r"xbuf_i$", "buffer I"),
-    (r"xbuf_q$", "buffer Q"),
     (r"xbias$", "bias"),
     (r"x(bit|sel)_", "bit drivers"),
     (r"xvga_(feed|decouple)_[iq]$", "VGA primary supplies"),
     (r"x(wire_|vgat_[iq]$|outt$)", "coils, transformers and drawn wires"),
+]
+
+# buffer parts by role
+BUFFER_ROLES = [
+    (r"xamp$", "gain device"),
+    (r"xcascode$", "cascode"),
+    (r"x(load|bias|couple|cascode_feed|cascode_bypass|supply_feed|decouple)$", "coil, feeds and caps"),
 ]
 
 # VGA pair parts by role, schematic names
@@ -170,6 +175,8 @@ def block(name, connections):
         return _vga_role(key, connections)
     if path[1] == "xinterp":
         return _interp_role(key, connections)
+    if path[1] in ("xbuf_i", "xbuf_q"):
+        return f"buffer {path[1][-1].upper()} " + _match(BUFFER_ROLES, key, "buffer")
     return _match(SHIFTER_BLOCKS, path[1], "the shifter")
 
 

@@ -49,8 +49,8 @@ def test_device_totals_need_devices():
 
 
 @pytest.mark.parametrize("name, expected", [
-    ("onoise_q.xdut.xbuf_i.xamp.qnpn13g2", "buffer I"),
-    ("onoise_r.xdut.xbuf_q.xload.rloss", "buffer Q"),
+    ("onoise_q.xdut.xbuf_i.xamp.qnpn13g2", "buffer I gain device"),
+    ("onoise_r.xdut.xbuf_q.xload.rloss", "buffer Q coil, feeds and caps"),
     ("onoise_n.xdut.xhybrid.xterminate.nr1", "hybrid"),
     ("onoise_r.xdut.xtrim_q.xbypass0.r1", "varactor banks"),
     ("onoise_q.xdut.xbias.xwidlar_a.qnpn13g2", "bias"),
@@ -95,14 +95,16 @@ def test_unknown_device_fails(name, connections):
 
 
 def test_shares_known_answer(connections):
-    # 3, 2, 1 and 1 nV add up in power to 15 nV^2
+    # 3, 2, 1.5 and 1 nV add up in power to 16.25 nV^2
     densities = {"onoise_q.xdut.xvga.xsignal_i4_0.qnpn13g2": 3e-9,
                  "onoise_q.xdut.xbuf_i.xamp.qnpn13g2": 2e-9,
-                 "onoise_q.xdut.xbuf_i.xcascode.qnpn13g2": 1e-9,
+                 "onoise_q.xdut.xbuf_i.xcascode.qnpn13g2": 1.5e-9,
                  "onoise_n.xdut.xinterp.x14.nr1": 1e-9}
-    ranked = breakdown.shares(densities, 15 ** 0.5 * 1e-9, connections)
-    assert [group for group, _ in ranked] == ["VGA signal devices", "buffer I", "interpolator damping"]
-    assert [share for _, share in ranked] == pytest.approx([60.0, 100 / 3, 20 / 3], rel=1e-9)
+    ranked = breakdown.shares(densities, 16.25 ** 0.5 * 1e-9, connections)
+    assert [group for group, _ in ranked] == ["VGA signal devices", "buffer I gain device", "buffer I cascode",
+                                              "interpolator damping"]
+    assert [share for _, share in ranked] == pytest.approx([100 * 9 / 16.25, 100 * 4 / 16.25,
+                                                            100 * 2.25 / 16.25, 100 / 16.25], rel=1e-9)
 
 
 def test_shares_rank_in_either_order(connections):
@@ -110,7 +112,7 @@ def test_shares_rank_in_either_order(connections):
     for densities in ({small: 1e-9, large: 2e-9}, {large: 2e-9, small: 1e-9}):
         ranked = breakdown.shares(densities, 5 ** 0.5 * 1e-9, connections)
         assert ranked[0] == ("hybrid", pytest.approx(80.0))
-        assert ranked[1] == ("buffer Q", pytest.approx(20.0))
+        assert ranked[1] == ("buffer Q gain device", pytest.approx(20.0))
 
 
 def test_shares_that_do_not_add_up_fail(connections):

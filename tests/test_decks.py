@@ -27,9 +27,9 @@ def test_transistors_of_every_block():
 
 def test_transistor_nets_follow_the_harness():
     nets = {net for _, _, collector, _, emitter in decks.transistors() for net in (collector, emitter)}
-    # the shifter's own nets sit under the harness, and the supplies keep their names
+    # the shifter's own nets sit under the harness, and ground keeps its name
     assert "xbench.xdut.vga_i" in nets
-    assert "vdd" in nets
+    assert "0" in nets
     assert not any(net.startswith("xdut.") for net in nets)
 
 

@@ -199,3 +199,16 @@ The model's input 1 dB compression first put the compression bench's state (both
 
 ## Model parameters read inside the whole shifter
 A review of the model before release found that its VGA and interpolator transfers are not taken from stand-alone block benches. The model bench reads them at the block ports inside runs of the whole shifter (both VGAs at one code, and one path alone at each sign pair), and only the front end (hybrid, varactor banks, bias and buffers into the VGA pair) is a block run of its own. The agreement row (0.07 to 0.10 degrees) therefore tests how the measured transfers compose into the calibrated states, which mix unequal I and Q codes and were never run whole before the comparison. It is not yet a model from block benches with their neighbours as loads. The datasheet says so, and the gap stands on the pending list as model_blocks.
+
+## Hybrid following the buffer tank
+The common-emitter buffer's base-collector capacitance carried its load tank back to the hybrid port that the varactors tune, so each cut of the buffer coil narrowed the trim span (see the retune above). Each buffer now has a common-base npn13G2 (Nx=6, the gain device's density) on its collector, with its base fed from vdd through 330 ohm and bypassed by 1 pF, and the load coil returns to its own node, fed from vdd through 10 ohm of rppd and decoupled by 2 pF. The diode-drop supply is gone. The gain device sits at vdd less one VBE, 0.71 V at slow_cold and 1.09 V at fast_cold in the buffer block bench. The trim bench (`signoff sim signoff/gibrot.toml trim`, the trim span at 80 GHz in degrees) before and after:
+
+| buffer | coil (pH) | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| common-emitter | 33 | 14.2 | 14.1 | 13.3 | 14.9 |
+| common-emitter | 26 | 11.0 | 12.2 | 9.1 | 12.4 |
+| cascode | 33 | 13.6 | 12.6 | 14.8 | 13.6 |
+| cascode | 26 | 13.5 | 12.5 | 14.8 | 13.5 |
+| cascode, hybrid retuned | 25 | 13.5 | 12.5 | 14.8 | 13.5 |
+
+The cascode's lower input capacitance moved the hybrid's I to Q phase up by 1.5 degrees at tt (91.8 degrees, 89.0 to 94.4 over the corners). The input coupling cap went from 22 to 19 fF and the isolated port's shunt from 16 to 14.5 fF, which centres the hybrid over the corners (I to Q phase 87.3 to 92.6 degrees and amplitude -0.25 to 0.21 dB, 90.1 degrees and -0.05 dB at tt, hybrid block bench) and puts the mid-code skew at 0.06 degrees at tt.
