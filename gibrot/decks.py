@@ -52,23 +52,71 @@ def transistors(cells_folder=os.path.join(ROOT, "cells")):
     return pairs
 
 
+# swing tones in the order they play: frequency, then the window that reads it
+# The source in benches/swing.sp changes tone at the end of each window.
+SWING_TONES = ((80e9, 1.0e-9, 1.2e-9), (76e9, 1.6e-9, 1.8e-9), (84e9, 2.2e-9, 2.4e-9))
+SWING_STEP = 0.5e-12
+# offset that keeps samples outside a window from its maximum, and the level of a device never measured
+OUTSIDE_V = 1e3
+UNREAD_V = 1e3
+
+
 def _voltage(net):
     return "0" if net == "0" else f"v({net})"
 
 
-def swing_vce():
-    """Control lines that take the largest collector-emitter voltage of each block."""
-    pairs = transistors()
-    lines = [GENERATED, "", "* largest collector-emitter voltage of each block, then of all",
-             "let vce_max = 0"]
+def _seconds(value):
+    return f"{value * 1e9:g}n" if value >= 1e-9 else f"{value * 1e12:g}p"
+
+
+def tone_label(freq):
+    return f"{freq / 1e9:g}g"
+
+
+def swing_vce(tones=SWING_TONES, pairs=None):
+    """Control lines that run the swing transient and take the largest collector-emitter voltage.
+
+    The figure is printed for every block at every tone, then as the worst of all.
+    pairs defaults to every transistor of the shifter.
+    """
+    starts = [start for _, start, _ in tones]
+    stops = [stop for _, _, stop in tones]
+    if not tones or any(stop <= start for start, stop in zip(starts, stops)) or \
+            any(later < earlier for earlier, later in zip(stops, starts[1:])):
+        raise SystemExit("decks: the swing windows must follow each other and each hold time")
+    pairs = transistors() if pairs is None else pairs
+    nets = sorted({net for _, _, collector, _, emitter in pairs for net in (collector, emitter) if net != "0"})
+    labels = [tone_label(freq) for freq, _, _ in tones]
+
+    lines = [GENERATED, "", "* collector and emitter nets only"]
+    lines += ["save " + " ".join(_voltage(net) for net in nets[index:index + 6]) for index in range(0, len(nets), 6)]
+    lines += ["", f"* {', '.join(f'{freq / 1e9:g}' for freq, _, _ in tones)} GHz in turn, each settled before its window",
+              f"tran {_seconds(SWING_STEP)} {_seconds(stops[-1])} {_seconds(starts[0])}"]
+
+    lines += ["", "* tone windows"]
+    for label, start, stop in zip(labels, starts, stops):
+        lines += [f"let window_{label} = (time ge {start:g}) and (time le {stop:g})",
+                  f"let outside_{label} = {OUTSIDE_V:g} * (1 - window_{label})"]
+
+    lines += ["", "* largest collector-emitter voltage of each block at each tone, then of all",
+              "* Every entry starts at 1 kV, so a device that was not measured fails the row.",
+              "let vce_max = 0"]
     for block in sorted({block for block, *_ in pairs}):
         members = [(collector, emitter) for name, _, collector, _, emitter in pairs if name == block]
-        label = block[1:]
-        lines += ["", f"let vce_{label} = vector({len(members)})"]
-        lines += [f"let vce_{label}[{index}] = vecmax({_voltage(collector)} - {_voltage(emitter)})"
-                  for index, (collector, emitter) in enumerate(members)]
-        lines += [f"let vce_block = vecmax(vce_{label})", f'echo "vce_{label}_v = $&vce_block"',
-                  "if vce_block gt vce_max", "let vce_max = vce_block", "end"]
+        name = block[1:]
+        lines += [""] + [f"let vce_{name}_{label} = {UNREAD_V:g} * unitvec({len(members)})" for label in labels]
+        for index, (collector, emitter) in enumerate(members):
+            vce = f"({_voltage(collector)} - {_voltage(emitter)})"
+            lines += [f"let vce_{name}_{label}[{index}] = vecmax({vce} * window_{label} - outside_{label})"
+                      for label in labels]
+        for label in labels:
+            lines += [f"let vce_block = vecmax(vce_{name}_{label})", f'echo "vce_{name}_{label}_v = $&vce_block"',
+                      "if vce_block gt vce_max", "let vce_max = vce_block", "end"]
+
+    lines += ["", "* a window without samples fails the row"]
+    for label in labels:
+        lines += [f"if vecmax(window_{label}) lt 1", f'echo "swing: no samples in the {label} window"',
+                  f"let vce_max = {UNREAD_V:g}", "end"]
     lines += ["", 'echo "vce_max_v = $&vce_max"']
     return lines
 

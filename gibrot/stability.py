@@ -7,7 +7,9 @@ from gibrot import measure
 
 # Nodes that benches/stability.sp writes, in its order, and the time of its kick
 WATCHED = ["outp", "outn", "xbench.xdut.int_op", "xbench.xdut.int_on", "xbench.xdut.vga_i", "xbench.xdut.vga_q",
-           "xbench.xdut.vb_buf", "xbench.xdut.vb_vga", "xbench.xdut.vb_int", "xbench.xdut.ntail"]
+           "xbench.xdut.vb_buf", "xbench.xdut.vb_vga", "xbench.xdut.vb_int", "xbench.xdut.ntail",
+           "vdd", "xbench.xdut.xbuf_i.supply", "xbench.xdut.xbuf_q.supply", "xbench.xdut.vga_supply_i",
+           "xbench.xdut.vga_supply_q"]
 KICK = 50e-12
 FAST = dict(early=(0.1e-9, 0.3e-9), late=(1.8e-9, 2.0e-9), band_hz=(10e9, None))
 KICK_RESPONSE = (0.0, 0.1e-9)
@@ -15,12 +17,17 @@ SLOW = dict(early=(0.5e-9, 2.5e-9), late=(18e-9, 20e-9), band_hz=(0.2e9, 10e9), 
 SIDE_REFERENCE = 1e-3
 
 
+def side_label(node):
+    """Name of a watched node in the figures, unique among them."""
+    return node.removeprefix("xbench.xdut.").replace(".", "_")
+
+
 def side_waves(waves):
-    """Common modes, the interpolator output, the VGA outputs and the bias nodes."""
+    """Common modes, the interpolator output, the VGA outputs, the bias nodes and the supplies."""
     side = {"out_cm": (waves["outp"] + waves["outn"]) / 2,
             "interp_cm": (waves["xbench.xdut.int_op"] + waves["xbench.xdut.int_on"]) / 2,
             "interp_diff": waves["xbench.xdut.int_op"] - waves["xbench.xdut.int_on"]}
-    return side | {node.split(".")[-1]: waves[node] for node in WATCHED[4:]}
+    return side | {side_label(node): waves[node] for node in WATCHED[4:]}
 
 
 def rings(folder, name):
