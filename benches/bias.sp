@@ -10,15 +10,13 @@ xbias ref vdd_bias 0 vb_buf vb_vga vb_int ntail bias
 * measure temperature
 btemp temp 0 v=temper
 
-* buffer loads, 270 ohm feeds, collectors one diode below vdd
-xbuf_feed_i vb_buf buf_base_i 0 rppd w=2u l=1.8u b=0
-vbuf_meter_i buf_supply_i buf_col_i 0
-xbuf_i buf_col_i buf_base_i 0 0 npn13G2 Nx=6
-xbuf_diode_i vdd vdd buf_supply_i 0 npn13G2 Nx=12
-xbuf_feed_q vb_buf buf_base_q 0 rppd w=2u l=1.8u b=0
-vbuf_meter_q buf_supply_q buf_col_q 0
-xbuf_q buf_col_q buf_base_q 0 0 npn13G2 Nx=6
-xbuf_diode_q vdd vdd buf_supply_q 0 npn13G2 Nx=12
+* buffer loads: the buffer cell itself, cascode and all, each on its own
+* supply source so that the source current is the gain device's collector
+* current (the cascode's base current returns through its emitter)
+vbuf_supply_i buf_vdd_i 0 {vdd}
+xbuf_i 0 buf_out_i buf_vdd_i vb_buf 0 buffer
+vbuf_supply_q buf_vdd_q 0 {vdd}
+xbuf_q 0 buf_out_q buf_vdd_q vb_buf 0 buffer
 
 * VGA loads, 31 units behind one 270 ohm feed each
 xvga_feed_i vb_vga vga_base_i 0 rppd w=2u l=1.8u b=0
@@ -147,36 +145,61 @@ echo "bias: operating point"
 op
 
 * collect stage currents
-let i_buf = i(vbuf_meter_i)
+let i_buf = -i(vbuf_supply_i)
+let i_buf_q = -i(vbuf_supply_q)
 let i_vga = -i(vvga_cascode_i)/31
 let i_int = i(vint_meter_i_pos)
 let i_tail = i(vtail_meter)
 let i_bias = -i(vdd_bias)
-let scale = (v(temp) + 273.15)/300.15
 
-* compare with PTAT targets
-let err_buf = abs(i_buf/(4.5m*scale) - 1)
-let err_vga = abs(i_vga/(145u*scale) - 1)
-let err_int = abs(i_int/(2m*scale) - 1)
-let err = err_buf
-if err_vga gt err
-  let err = err_vga
+* the law: I27 * (a T/T27 - (a-1)), a as set by xslope in cells/bias.sp
+* I27 are the design currents at tt and 27 C; ntail's law is flat (a = 0).
+let law_a = 2
+let law = law_a*(v(temp) + 273.15)/300.15 - (law_a - 1)
+let err_buf = 100*(i_buf/(4.5m*law) - 1)
+let err_vga = 100*(i_vga/(4.5m/31*law) - 1)
+let err_int = 100*(i_int/(2m*law) - 1)
+let err_tail = 100*(i_tail/100u - 1)
+let err = abs(err_buf)
+if abs(err_vga) gt err
+  let err = abs(err_vga)
 end
-if err_int gt err
-  let err = err_int
+if abs(err_int) gt err
+  let err = abs(err_int)
+end
+if abs(err_tail) gt err
+  let err = abs(err_tail)
 end
 
+* stage total: two buffers, 62 VGA units, four interpolator devices and the
+* bias block itself; at tt it is the 27 C current that sets the typical power
+let stage_total = 2*i_buf + 62*i_vga + 4*i_int + i_bias
+
+let law_pct = 100*law
 let i_buf_ma = i_buf*1e3
+let i_buf_q_ma = i_buf_q*1e3
 let i_vga_unit_ua = i_vga*1e6
 let i_int_side_ma = i_int*1e3
 let i_tail_ua = i_tail*1e6
 let bias_current_ma = i_bias*1e3
-let ptat_error_pct = err*100
+let stage_total_ma = stage_total*1e3
+let buf_vce_v = v(xbuf_i.fold)
+let law_error_pct = err
+echo "law_pct = $&law_pct"
 echo "i_buf_ma = $&i_buf_ma"
+echo "i_buf_q_ma = $&i_buf_q_ma"
 echo "i_vga_unit_ua = $&i_vga_unit_ua"
 echo "i_int_side_ma = $&i_int_side_ma"
 echo "i_tail_ua = $&i_tail_ua"
+echo "err_buf_pct = $&err_buf"
+echo "err_vga_pct = $&err_vga"
+echo "err_int_pct = $&err_int"
+echo "err_tail_pct = $&err_tail"
+echo "buf_vce_v = $&buf_vce_v"
 echo "bias_current_ma = $&bias_current_ma"
-echo "ptat_error_pct = $&ptat_error_pct"
+echo "stage_total_ma = $&stage_total_ma"
+echo "law_error_pct = $&law_error_pct"
+* the same figure under its old name, which corners/crossed.toml still reads
+echo "ptat_error_pct = $&law_error_pct"
 .endc
 .end

@@ -1,6 +1,30 @@
 * Gibrot bias generator
 .subckt bias iref vdd gnd vb_buf vb_vga vb_int ntail
 
+* The stage currents follow I27 * (a T/T27 - (a-1)), a = 2: about 0.55 of the
+* 27 C current at -40 C and 1.65 at 125 C, steeper than PTAT so that the
+* 80 GHz gain holds hot. Plain mirrors, no loop and no amplifier.
+*
+* How: the core diode core_q takes a flat feed from iref and gives up the
+* current of the slope resistor xslope, which runs from its base node core_in
+* (VBE, falling with temperature) to the node level. level sits on xlevel_res,
+* fed by ten times a Widlar current (rising with temperature) less a flat sink
+* taken from iref. The sum current, a copy of the core diode's, is
+*   I = Ifeed - (VBE - Vptat + Vflat) / (Rslope + Rlevel + re)
+* where Vptat and Vflat are resistor ratios times VBE differences or iref, so
+* neither moves with the sheet resistance; only the denominator does. The
+* numerator is zero at 27 C (nominal sheet resistance), so the 27 C current is
+* the flat feed whatever the slope resistor, and the Widlar current's own
+* sub-unity sheet-resistance dependence (its log term) puts the point where
+* the sheet resistance drops out near 0 C: rppd 10% low or high moves the
+* -40 C current by about 3% and the 27 C current by about 2%, where a plain
+* 2 x PTAT less a constant from iref would move them by about 30% and 22%.
+*
+* STEEPNESS: set by xslope alone (one line). a = 2: l=18u (4.64 kohm).
+* a = 1.75: l=24.2u (6.25 kohm). a = 1.5: l=32.5u (8.4 kohm). The slope goes
+* as 1/(Rslope + 6.6 kohm); the 27 C currents do not move with it (0.04%).
+* Change law_a in benches/bias.sp to match.
+
 * reference input
 * The drain resistor drops the reference VDS to about the bit-driver tail
 * voltage, so the twelve sinks copy 100 uA despite channel-length modulation.
@@ -11,40 +35,51 @@ xref_diode ref_drain iref gnd gnd sg13_hv_nmos w=80u l=1u   $ same as the bit-dr
 xtail_filter iref ntail gnd rppd w=1u l=39u   $ 10 kohm, keeps switching kicks off iref
 xtail_decap ntail gnd cap_cmim w=20u l=20u   $ 0.6 pF
 
-* core feed
-xcore_sink core_mirror iref gnd gnd sg13_hv_nmos w=40u l=1u   $ half the reference, 50 uA
+* flat feeds from iref
+* The cascode holds the feed sink's drain near the reference's 0.35 V, so the
+* feed does not move with vdd: at -40 C the sum current is half the feed, and
+* any feed error comes out doubled.
+xcore_sink sink_drain iref gnd gnd sg13_hv_nmos w=40u l=1u   $ half the reference, 50 uA
+xsink_cascode core_mirror iref sink_drain gnd sg13_lv_nmos w=16u l=0.5u   $ low VT, drain of the sink at 0.41 V
 xcore_diode core_mirror core_mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=2   $ long channel for unequal VSD
-xcore_source core_in core_mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=2
+xcore_source core_in core_mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=2   $ core feed, the 27 C sum current
+xwidlar_feed widlar_base core_mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=2   $ Widlar diode feed
+xoffset_sink level iref gnd gnd sg13_hv_nmos w=58u l=1u   $ about 75 uA flat out of level, zeroes the slope current at 27 C
 
-* PTAT core
-* The shunt takes VBE/R from the 50 uA feed and the Widlar pair adds DeltaVBE/R,
-* so the sum rises with absolute temperature. The two resistor currents are
-* balanced at 27 C, so the sheet-resistance spread cancels there.
-xcore_diode_q core_in core_in gnd gnd npn13G2 Nx=1   $ about 17 uA at 27 C
-xcore_shunt core_in gnd gnd rppd w=1u l=76u   $ 19.6 kohm, sets the temperature slope
-xcore_copy sum core_in gnd gnd npn13G2 Nx=1
-xwidlar_a sum core_in widlar_emit_a gnd npn13G2 Nx=10   $ largest area for the widest DeltaVBE
-xwidlar_res_a widlar_emit_a gnd gnd rppd w=1u l=7.6u   $ 2 kohm, about 25 uA at 27 C
-xwidlar_b sum core_in widlar_emit_b gnd npn13G2 Nx=10
-xwidlar_res_b widlar_emit_b gnd gnd rppd w=1u l=7.6u
-xsum_diode sum sum vdd vdd sg13_hv_pmos w=80u l=2u ng=2   $ unit of the output mirror
+* core diode and its copy
+xcore_q core_in core_in gnd gnd npn13G2 Nx=1   $ about 53 uA at 27 C, 27 uA at -40 C, 85 uA at 125 C
+xcore_copy sum core_in gnd gnd npn13G2 Nx=1   $ same device, copies the core current to the output mirror
+
+* Widlar cell, flat feed, so its current is DeltaVBE/R with a weak log term
+xwidlar_diode widlar_base widlar_base gnd gnd npn13G2 Nx=1
+xwidlar widlar_col widlar_base widlar_emit gnd npn13G2 Nx=8   $ 8:1 area for a wide DeltaVBE
+xwidlar_res widlar_emit gnd gnd rppd w=1u l=15.3u   $ 3.96 kohm, about 20 uA at 27 C
+xptat_diode widlar_col widlar_col vdd vdd sg13_hv_pmos w=32u l=2u   $ Widlar current into the PMOS mirror
+xptat_source level widlar_col vdd vdd sg13_hv_pmos w=320u l=2u ng=8   $ ten times the Widlar current into level
+
+* level and slope resistors
+xlevel_res level gnd gnd rppd w=1u l=23.6u   $ 6.09 kohm, level at VBE at 27 C; its ratio to the Widlar resistor sets Vptat
+xslope core_in level gnd rppd w=1u l=18u   $ 4.64 kohm: THE STEEPNESS, a = 2 (see above)
+
+* output mirror
+xsum_diode sum sum vdd vdd sg13_hv_pmos w=61u l=2u ng=2   $ unit of the output mirror, sized for the 27 C stage currents
 
 * buffer replica
 * Each replica base sits behind a resistor that makes up for the base current
 * the stages draw from the output node and for the drop in their 270 ohm feeds.
-xbuf_source vb_buf sum vdd vdd sg13_hv_pmos w=844u l=2u ng=21   $ 0.75 mA
+xbuf_source vb_buf sum vdd vdd sg13_hv_pmos w=856u l=2u ng=21   $ 0.76 mA at 27 C, 1.5% over the 4.5 mA ratio: the cascoded buffer falls short of the law most at the ss corners
 xbuf_replica vb_buf buf_base gnd gnd npn13G2 Nx=1   $ contract device
 xbuf_comp vb_buf buf_base gnd rppd w=1u l=7.5u   $ 2 kohm, two Nx=6 stages
 xbuf_decap vb_buf gnd cap_cmim w=30u l=30u   $ 1.35 pF
 
 * VGA replica
-xvga_source vb_vga sum vdd vdd sg13_hv_pmos w=340u l=2u ng=9   $ 0.29 mA
+xvga_source vb_vga sum vdd vdd sg13_hv_pmos w=340u l=2u ng=9   $ 0.29 mA at 27 C
 xvga_replica vb_vga vga_base gnd gnd npn13G2 Nx=2   $ contract density, halves the load share
 xvga_comp vb_vga vga_base gnd rppd w=1u l=28.5u   $ 7.4 kohm, 62 Nx=1 units
 xvga_decap vb_vga gnd cap_cmim w=30u l=30u
 
 * interpolator replica
-xint_source vb_int sum vdd vdd sg13_hv_pmos w=1144u l=2u ng=29   $ 1.0 mA
+xint_source vb_int sum vdd vdd sg13_hv_pmos w=1144u l=2u ng=29   $ 1.0 mA at 27 C
 xint_replica vb_int int_base gnd gnd npn13G2 Nx=1   $ contract device
 xint_comp vb_int int_base gnd rppd w=1u l=1.5u   $ 0.45 kohm, four Nx=2 sides
 xint_decap vb_int gnd cap_cmim w=30u l=30u
