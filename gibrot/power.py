@@ -6,16 +6,24 @@ import sys
 
 TOLERANCE = 0.10
 REFERENCE_KELVIN = 300.15
-# Design current of each stage at 27 C in mA: the part that is PTAT, and the
-# part that is not (the 100 uA reference and the twelve 100 uA bit sinks).
+# steepness of the bias law, as set by the slope resistor of the bias block
+LAW_STEEPNESS = 1.75
+# Design current of each stage at 27 C in mA: the part that follows the bias
+# law, and the part that does not (the reference, the twelve 100 uA bit sinks
+# and the bias block's flat feeds).
 STAGES_DESIGN = {"buf_i": (4.5, 0.0), "buf_q": (4.5, 0.0), "vga": (9.0, 0.0), "interp": (8.0, 0.0),
-                 "bias_bits": (2.2, 1.3)}
+                 "bias_bits": (2.3, 1.45)}
+
+
+def law(temp, steepness=LAW_STEEPNESS):
+    """Stage current at a temperature over its 27 C value."""
+    return steepness * (temp + 273.15) / REFERENCE_KELVIN - (steepness - 1)
 
 
 def design_ma(stage, temp):
-    """Design current of a stage at a temperature, its PTAT part scaled from 27 C."""
-    ptat, fixed = STAGES_DESIGN[stage]
-    return ptat * (temp + 273.15) / REFERENCE_KELVIN + fixed
+    """Design current of a stage at a temperature, its law part scaled from 27 C."""
+    scaled, fixed = STAGES_DESIGN[stage]
+    return scaled * law(temp) + fixed
 
 
 def main():
