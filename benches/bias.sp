@@ -199,7 +199,5 @@ echo "buf_vce_v = $&buf_vce_v"
 echo "bias_current_ma = $&bias_current_ma"
 echo "stage_total_ma = $&stage_total_ma"
 echo "law_error_pct = $&law_error_pct"
-* the same figure under its old name, which corners/crossed.toml still reads
-echo "ptat_error_pct = $&law_error_pct"
 .endc
 .end
