@@ -212,3 +212,36 @@ The common-emitter buffer's base-collector capacitance carried its load tank bac
 | cascode, hybrid retuned | 25 | 13.5 | 12.5 | 14.8 | 13.5 |
 
 The cascode's lower input capacitance moved the hybrid's I to Q phase up by 1.5 degrees at tt (91.8 degrees, 89.0 to 94.4 over the corners). The input coupling cap went from 22 to 19 fF and the isolated port's shunt from 16 to 14.5 fF, which centres the hybrid over the corners (I to Q phase 87.3 to 92.6 degrees and amplitude -0.25 to 0.21 dB, 90.1 degrees and -0.05 dB at tt, hybrid block bench) and puts the mid-code skew at 0.06 degrees at tt.
+
+## Gain lost hot under PTAT bias
+PTAT current holds each stage's gm, but base resistance and transit time grow hot, so on the whole shifter with the cascode buffers the mean gain fell from 9.7 dB at slow_cold to 2.9 dB at slow_hot and the noise figure rose from 13.0 to 17.4 dB. The stage currents now follow I27 (a T/T27 - (a - 1)) with the 27 C currents unchanged. Each stage current is a copy of a core diode's current, which is a flat feed from iref less the current of one slope resistor (xslope). That resistor runs from the diode's VBE to a level made of ten times a Widlar current less a flat sink from iref. Its current is zero at 27 C, so xslope sets a alone and does not move the 27 C currents. Only the slope current's denominator follows the sheet resistance, and the Widlar current's log term puts the temperature where it cancels near 0 C, so rppd 10% off moves the -40 C current by about 3%, where twice a PTAT current less a constant from iref would move it by about 30%.
+
+The first version moved 16% between 1.62 and 1.98 V at ss and -40 C. There the stage current is half the feed, so a feed error comes out doubled, and the feed sink's drain followed vdd. An lv nMOS cascode now holds that drain at 0.41 V. The bias block draws 2.46 mA at tt against 2.20 mA, and the supply power at tt is 54.1 mW (power bench).
+
+The steepness was chosen on the whole shifter (schematic bias, extracted vga_pair and interp, buffer coil 33 pH, one shifter run at each corner):
+
+| a | slow_cold mean gain / NF (dB) | slow_hot mean gain / NF (dB) | hot less cold (dB) |
+|---|---|---|---|
+| 1 (PTAT) | 9.67 / 12.99 | 2.86 / 17.42 | -6.81 |
+| 1.5 | 6.35 / 13.20 | 4.00 / 16.51 | -2.36 |
+| 1.75 | 4.62 / 14.04 | 4.50 / 16.23 | -0.12 |
+| 2 | 2.64 / 15.59 | 5.00 / 16.04 | +2.36 |
+
+a = 2 overshoots, costs slow_cold 7 dB of gain and 2.6 dB of noise figure, and puts the interpolator pair at its peak-fT density hot, so a = 1.75 was taken (xslope 6.25 kohm). The bias bench judges every stage current against the law at the corner's temperature, and ntail against a flat 100 uA:
+
+| corner | law | buffer (mA) | VGA unit (uA) | interpolator device (mA) | ntail (uA) | worst error (%) |
+|---|---|---|---|---|---|---|
+| tt | 100% | 4.55 | 147.3 | 2.01 | 100.8 | 1.5 |
+| slow_hot | 157% | 6.44 | 214.8 | 2.92 | 99.3 | 8.9 |
+| fast_cold | 61% | 2.75 | 86.4 | 1.21 | 102.7 | 2.7 |
+| slow_cold | 61% | 2.52 | 83.5 | 1.12 | 94.8 | 8.4 |
+| ss, -40 C, 1.98 V | 61% | 2.71 | 87.0 | 1.20 | 100.3 | 1.7 |
+| ff, 125 C, 1.62 V | 157% | 7.55 | 245.0 | 3.33 | 102.9 | 7.4 |
+| res and cap wcs, hbt bcs | 100% | 4.58 | 146.8 | 2.02 | 101.8 | 1.9 |
+| res and cap bcs, hbt wcs | 100% | 4.48 | 145.7 | 2.00 | 100.0 | 0.5 |
+
+The PTAT core that this replaces missed its own 10% target at two crossings (12.4% and 11.7%); the law holds at all eight.
+
+The peak-fT density was taken from benches/ft_density.sp (npn13G2 Nx=1, hbt wcs): at 125 C fT peaks at 1.56, 1.61 and 1.82 mA for VCE of 0.77, 0.80 and 1.0 V, and at 27 C near 1.93 to 2.08 mA. At slow_hot the VGA units run at 0.21 mA per Nx (14% of peak), the buffer gain devices at 1.07 mA per Nx (VCE 0.79 V, 69% of peak) and the interpolator pairs at 1.46 mA per Nx (91% of peak). The interpolator is therefore close to its peak-fT density hot, and a steeper law buys it no more gain there.
+
+The buffer replica in the bias block is still diode-connected, at VCE = VBE (0.90 to 0.93 V), while the cascoded gain device sits at vdd less one VBE, 0.72 V at slow_cold and 1.09 V at fast_cold. The replica therefore sits in the middle of the stage's range, and the early effect moves the buffer current by about -2% and +2% at those corners against the VGA's. A replica whose collector follows vdd - VBE needs a level shift that no loop-free form found here gives, so the replica was left as it is and the error is inside the bias bench's figures above.
