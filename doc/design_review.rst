@@ -167,3 +167,88 @@ The floor plan of the drawn core was read before drawing by a reviewer who had o
      - minor, sets the function bench's dwell once the decoder drives it
      - Corrected in the floor plan. The function run dwells 60 ns per command and reads the bases about 70 ns after the outputs change.
      - the layout notes, function.base_mismatches at every corner
+
+Review of the extracted core and of the plan to centre the chain
+-----------------------------------------------------------------
+
+The first extracted core was measured by side runs (stage transfers from 60 to 100 GHz at three corners, a per-device noise breakdown at slow_hot, the swing bench at 76, 80 and 84 GHz and a cascode probe on the front end), and its netlists, layout scripts and RTL were read as at a design review (G1 to G9). The plan to centre the chain was then read by one reviewer who had only the specification, the plan and the landed files (H1 to H5). The case names of this section are its own and do not refer to the floor-plan review above. Cases whose part comes later say so, and each stands on the pending list under a key of the project's own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - The I path peaked at 68 GHz at slow_hot, 71 at tt and 74 at fast_cold (buffer tank 66 to 72 GHz, VGA node 68 to 74 GHz), so the chain sat 5.8 to 6.8 dB under its peak at 80 GHz, the gain fell 6.2 to 7.3 dB across the band, and the noise figure at slow_hot was 17.46 dB against 16.
+     - blocks noise_figure
+     - Built for the buffer and the output tank: the cascode buffer's 25 pH coil puts its tank at 77 to 86 GHz over the corners and the 40 pH output primary puts the interpolator's tank at 77 to 84 GHz. The VGA node stays at 69 to 74 GHz until the VGA is split and redrawn (H1), which is pending.
+     - shifter.nf_db at every corner, the stage peaks and band gains that the shifter bench prints
+   * - G2
+     - The swing bench drove 80 GHz only. At 76 GHz, fast_cold and 1.98 V the -15 dBm tone took the interpolator quad to 1.627 V.
+     - blocks vce_max inside the band
+     - Built: the swing bench steps its tone through 80, 76 and 84 GHz in one transient and takes the worst window.
+     - swing.vce_max_v at every corner, the deck tests of the tone plan and its windows
+   * - G3
+     - The common-emitter buffer's base-collector path made the hybrid follow the buffer tank: the trim span fell from 14.2 and 13.3 to 11.0 and 9.1 degrees (tt, fast_cold) when the coil went from 33 to 26 pH.
+     - blocks the retune
+     - Built: a common-base device on each buffer collector, its base at vdd through 330 ohm and 1 pF, and the hybrid retuned for the new load.
+     - trim.trim_span_deg at every corner, the trim bench at two coils in the design notes
+   * - G4
+     - PTAT holds gm, not the 80 GHz gain: the mean gain fell 5.7 dB from slow_cold to slow_hot.
+     - degrades noise_figure, forces the damping
+     - Built: stage currents on I27 (a T/T27 - (a - 1)) with a = 1.75 and the 27 C currents unchanged.
+     - shifter.gain_mean_db at slow_cold and slow_hot, bias.law_error_pct at every corner and crossing
+   * - G5
+     - The interpolator's base lines couple unequally to outp and outn (each negative base on Metal5 stacked over its positive base on Metal4 under the output lines, the a-side quads at the row ends with no dummies), so a quadrant toggle moves the input capacitance.
+     - blocks the sign row once the VGA tank is lifted
+     - Not built yet: symmetric base lines at one height, a grounded shield and end dummies come with the interpolator's redraw.
+     - interp.sign_error_deg at every corner; pending
+   * - G6
+     - The VGA arrays have no dummy ring, and slice 3 and half of slice 4 sit on the edge rows while slices 0 to 2 sit inside.
+     - degrades mismatch and band rows
+     - Not built yet: a dummy ring comes with the VGA's redraw.
+     - vga_pair LVS and its monotonic row, phase_rms_80g_mismatch; pending
+   * - G7
+     - The coil models keep Q = 10 at every temperature, while copper loss rises about 40% from 27 to 125 C.
+     - the noise-figure margin is optimistic
+     - Not built yet: the rows keep Q = 10 as the specification sets it, and a recorded run with the coil loss following copper's temperature coefficient is to come.
+     - a make target with its results in the design notes; pending
+   * - G8
+     - make typical prints nothing for about five minutes while the shifter calibrates.
+     - a new user cannot tell a run from a hang
+     - Not built yet: the bench is to print its progress.
+     - a run on a fresh clone; pending
+   * - G9
+     - The decoder's reset is released asynchronously to the 198 table flops and the output flops, so a release near a clk edge can leave the table part shifted.
+     - rare wrong state after power-up
+     - Not built yet: a two-flop release synchroniser with the assertion kept asynchronous.
+     - decoder.reset_unknowns with a release near the edge, the flow's slack; pending
+   * - H1
+     - The VGA output node holds about 228 fF, so a 20 pH primary puts it at 59 GHz and shorter lines alone cannot reach 80 GHz.
+     - blocks the VGA centring
+     - Not built yet: each VGA split into two half-arrays with their own buses and primaries, and coils that can be drawn.
+     - the stage peaks at every corner, the coil table; pending
+   * - H2
+     - A fast_cold gain ceiling of 24 dB gives about 1.59 V at 80 GHz and 1.62 V at the band edge, and steepening the old bias core leaves about 14% of the 27 C current at fast_cold with rppd 10% low.
+     - blocks vce_max, bias law unsafe at corners
+     - Built: the bias law holds within 10% at the four corners and the four crossings, the fast_cold mean gain is about 20 dB, and the 100 ohm damping was kept after a .noise breakdown put it at 3.8% of the added noise at slow_hot.
+     - swing.vce_max_v, bias.law_error_pct at every corner
+   * - H3
+     - The plan's noise budget, rebuilt from the probe's own breakdown, left about 1.2 dB before the damping and the hotter buffer current were counted.
+     - thin noise-figure margin
+     - Built: the shifter bench writes a per-device breakdown by block for its strongest state at every corner, and the design notes hold it at slow_hot before and after the retune.
+     - shifter.nf_db at every corner, breakdown.txt of each shifter run
+   * - H4
+     - Without the diode-drop supply the single-ended buffer and VGA tanks return their current through vdd, and every bench fed vdd from an ideal source.
+     - possible oscillation, invisible to the benches
+     - Built: each buffer coil and each VGA primary returns to its own node, 10 ohm from vdd and 2 pF to ground, and the stability bench feeds vdd through 1 nH into damped on-chip decoupling and watches the pin and the four local nodes.
+     - stability.ring_db, ring_side_db and ring_low_db at every corner
+   * - H5
+     - Two more swing tones and a stage bench push the CI's CPU time further over its budget.
+     - CI risk on a 2-core machine
+     - Built: one stepped transient for the swing and two wide sweeps inside the shifter bench, no new bench.
+     - the CPU time of the CI run recorded in the README

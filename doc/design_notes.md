@@ -245,3 +245,66 @@ The PTAT core that this replaces missed its own 10% target at two crossings (12.
 The peak-fT density was taken from benches/ft_density.sp (npn13G2 Nx=1, hbt wcs): at 125 C fT peaks at 1.56, 1.61 and 1.82 mA for VCE of 0.77, 0.80 and 1.0 V, and at 27 C near 1.93 to 2.08 mA. At slow_hot the VGA units run at 0.21 mA per Nx (14% of peak), the buffer gain devices at 1.07 mA per Nx (VCE 0.79 V, 69% of peak) and the interpolator pairs at 1.46 mA per Nx (91% of peak). The interpolator is therefore close to its peak-fT density hot, and a steeper law buys it no more gain there.
 
 The buffer replica in the bias block is still diode-connected, at VCE = VBE (0.90 to 0.93 V), while the cascoded gain device sits at vdd less one VBE, 0.72 V at slow_cold and 1.09 V at fast_cold. The replica therefore sits in the middle of the stage's range, and the early effect moves the buffer current by about -2% and +2% at those corners against the VGA's. A replica whose collector follows vdd - VBE needs a level shift that no loop-free form found here gives, so the replica was left as it is and the error is inside the bias bench's figures above.
+
+## Chain centred on the band, buffer and output tanks
+With the cascode in place, the buffer coil and the output transformer's primary were swept on the I path alone (code 31, vi = vq = 4) from 60 to 100 GHz at tt, slow_hot and fast_cold in short libngspice sessions on the same netlists. A 26 pH buffer coil put the buffer tank at 75.7, 79.4 and 83.4 GHz, and 25 pH at 77.3, 81.0 and 85.0 GHz, which sits a little high to offset the VGA node below the band and gave the lowest noise figure at slow_hot (15.91 against 15.97 dB for 26 pH and 15.94 for 24 pH on that path). The output primary moves the interpolator's tank (with the 26 pH output lines) from 73 GHz at 70 pH to 79 GHz at 40 pH at tt, for under 0.1 dB of noise figure at any corner. A larger output secondary (260 and 320 pH) added 1 to 2 dB of gain at every corner, fast_cold included, and no noise figure, so it stays at 200 pH and the swing margin is kept. The buffer coil is 25 pH and the output primary 40 pH.
+
+Each stage's peak (GHz), from the wide sweep that the shifter bench makes at its strongest calibrated state, one shifter run at each corner on the extracted core with the bias law at a = 1.75:
+
+| stage, I path (Q path) | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| buffer | 81.0 (80.9) | 76.6 (76.7) | 85.7 (85.6) | 79.1 (79.3) |
+| VGA output node | 72.1 (71.6) | 68.7 (69.4) | 74.2 (77.5) | 69.2 (71.4) |
+| VGA transformer | 89.5 (85.6) | 76.2 (80.1) | 93.7 (100, edge) | 76.9 (90.7) |
+| interpolator | 80.3 (80.3) | 76.5 (76.4) | 83.6 (83.5) | 77.6 (77.5) |
+| output transformer | 100, edge | 100, edge | 100, edge | 100, edge |
+| chain | 77.1 | 74.6 | 80.5 | 74.9 |
+
+| figure | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| strongest state's gain at 76, 80, 84 GHz (dB) | 17.9, 17.5, 15.5 | 9.3, 7.9, 5.5 | 19.0, 19.9, 19.5 | 9.5, 8.0, 5.3 |
+| gain change over the band (dB) | 2.4 | 3.8 | 0.9 | 4.2 |
+| mean gain at 80 GHz (dB) | 17.3 | 7.7 | 19.6 | 7.8 |
+| noise figure at 80 GHz (dB) | 11.58 | 15.01 | 8.93 | 12.68 |
+| band phase rms (deg) | 2.10 | 1.51 | 3.73 | 2.07 |
+
+The VGA output node still sits at 69 to 74 GHz, so the chain peaks below the band at slow_hot and slow_cold. Its tank is moved with the VGA's redraw.
+
+The per-device .noise breakdown of the strongest calibrated state at 80 GHz and slow_hot, as the shifter bench writes it (share of the added output noise power, in %), before the retune (the landed core of f34b505, read with the same breakdown code, its buffer supply diode counted with the buffer's passives) and after it:
+
+| block | before, 17.46 dB | after, 15.01 dB |
+|---|---|---|
+| VGA signal devices | 30.6 | 21.7 |
+| VGA input devices | 8.7 | 7.9 |
+| VGA dump devices, feeds, bypass and primary supplies | 1.3 | 1.6 |
+| buffer gain devices | 14.4 | 24.7 |
+| buffer cascodes | | 6.0 |
+| buffer coils, feeds and caps | 2.2 | 5.9 |
+| hybrid and varactor banks | 5.0 | 6.1 |
+| interpolator pairs | 12.7 | 7.2 |
+| interpolator quads | 8.5 | 6.0 |
+| interpolator damping | 4.6 | 3.1 |
+| coils, transformers and drawn wires | 7.7 | 4.9 |
+| mixer transconductor load | 4.4 | 4.9 |
+
+The added noise moved forward: the buffers now hold 37% of it and the interpolator and the load 21%, against 17% and 30% before, because the buffer and the bias law put about 5 dB more gain in front of the VGA hot. The next lever is the buffer's own noise (its gain device's base resistance and shot noise) and the VGA's tank, whose move comes with the VGA's redraw.
+
+## Interpolator damping kept at 100 ohm
+The swing bench, stepped through 80, 76 and 84 GHz at 1.98 V with -15 dBm, gave the interpolator quad 1.528, 1.523 and 1.516 V at fast_cold, where the first tuning had reached 1.627 V at 76 GHz. The bias law takes about 4.5 dB of gain off fast_cold (mean gain 19.6 dB against 24.2 dB with PTAT bias on the same chain), and the centred output tank no longer lifts 76 GHz over 80 GHz. The damping holds 3.1% of the added noise at slow_hot, worth about 0.13 dB of noise figure, so a weaker damping would buy little noise figure for the 72 mV of margin it would spend, and the 100 ohm stays. The other corners gave 1.437 V (tt, 76 GHz), 1.268 V (slow_hot) and 1.183 V (slow_cold).
+
+## Supply network in the stability bench
+The stability bench fed vdd from an ideal source, so a loop that closes through a shared vdd impedance could not show. vdd now comes through 1 nH and 0.1 ohm (a bond wire and lead) into 39 pF of MIM in series with 5.1 ohm of rsil, plus 3.9 pF undamped at the pin, and the 50 mV kick is applied behind that network. The 5.1 ohm sits near the network's characteristic impedance of 4.8 ohm. With only the MIM's own 55 mohm, the network alone (the IP replaced by its DC current as a resistor) rang down to only -33.5 to -47.8 dB in the 0.2 to 10 GHz window, which would have read as a failing IP. Damped, the network alone reaches -80 to -83 dB there and -90 dB or lower above 10 GHz. The pin and the four local supply nodes of the buffer coils and VGA primaries are watched as side nodes. On the retuned chain the worst side node read -68.6 dB at tt and -62.6 dB at fast_cold.
+
+## Coil table
+Each coil and transformer winding of the design, with the geometry it implies at about 1 pH per um of turn for a wide TopMetal2 loop. A one-turn loop of 25 pH or more reaches Q = 10 at 80 GHz with margin (about 0.2 ohm of skin-effect loss in a 5 um line against 12.6 ohm of reactance at 25 pH). Stacked windings of similar size reach a coupling of about 0.6 to 0.8.
+
+| winding | inductance | geometry | drawn at Q = 10 |
+|---|---|---|---|
+| hybrid windings, each | 119 pH, k = 0.67 | one turn each, about 38 um across, stacked on TopMetal2 and TopMetal1 | yes |
+| buffer load coil, each | 25 pH | one turn, about 8 um across | yes, the smallest coil of the design |
+| VGA transformer primary, each | 10 pH, k = 0.7 to the secondary | needs a turn about 3 um across inside a secondary of 150 pH | no: a 10 pH primary cannot couple at 0.7 into a 150 pH secondary in one footprint; moves with the VGA's redraw |
+| VGA transformer secondary, each | 150 pH, centre tap | one turn about 48 um across, or two turns about 20 um across | yes on its own |
+| output transformer primary | 40 pH, centre tap | one turn about 13 um across | yes |
+| output transformer secondary | 200 pH, centre tap, k = 0.7 | about two turns of the primary's size, stacked | yes |
+
+The drawn lines that end on block ports (12, 34, 40 and 26 pH) are wires, not coils, and stand in the layout notes' RF net table.
