@@ -287,7 +287,7 @@ The per-device .noise breakdown of the strongest calibrated state at 80 GHz and 
 | coils, transformers and drawn wires | 7.7 | 4.9 |
 | mixer transconductor load | 4.4 | 4.9 |
 
-The added noise moved forward: the buffers now hold 37% of it and the interpolator and the load 21%, against 17% and 30% before, because the buffer and the bias law put about 5 dB more gain in front of the VGA hot. The next lever is the buffer's own noise (its gain device's base resistance and shot noise) and the VGA's tank, whose move comes with the VGA's redraw.
+The added noise moved forward: the buffers now hold 37% of it and the interpolator and the load 21%, against 17% and 30% before, because the centred buffer tank and the bias law raise the gain in front of the VGA hot (the strongest state gains 4.5 dB at slow_hot). The next lever is the buffer's own noise (its gain device's base resistance and shot noise) and the VGA's tank, whose move comes with the VGA's redraw.
 
 ## Interpolator damping kept at 100 ohm
 The swing bench, stepped through 80, 76 and 84 GHz at 1.98 V with -15 dBm, gave the interpolator quad 1.528, 1.523 and 1.516 V at fast_cold, where the first tuning had reached 1.627 V at 76 GHz. The bias law takes about 4.5 dB of gain off fast_cold (mean gain 19.6 dB against 24.2 dB with PTAT bias on the same chain), and the centred output tank no longer lifts 76 GHz over 80 GHz. The damping holds 3.1% of the added noise at slow_hot, worth about 0.13 dB of noise figure, so a weaker damping would buy little noise figure for the 72 mV of margin it would spend, and the 100 ohm stays. The other corners gave 1.437 V (tt, 76 GHz), 1.268 V (slow_hot) and 1.183 V (slow_cold).
