@@ -1,12 +1,12 @@
 # Gibrot
 
-Gibrot is a 4-bit active vector-summation phase shifter for one receive element of a 76 to 84 GHz automotive FMCW radar, in transistors on IHP SG13G2. It sits between the element's LNA and the transconductor of its down-conversion mixer. The RF input is split into quadrature by a lumped transformer hybrid with a 3-bit varactor trim on each output, amplified by common-emitter buffers, weighted by two 5-bit current-steering cascode VGAs and summed with a selectable sign in a transformer-coupled interpolator. Each VGA is built from 31 identical unit slices that run at the same current density whether their bit is set or not, so the cascode nodes do not change impedance with the code. The VGA's phase still moves with the code, because each code adds collector capacitance to its output tank and the off units leak a little of the input: on the schematic the phase spreads by about 18 degrees over codes 1 to 31 at tt, and a fit with those two terms leaves 0.5 degrees. Calibration keeps the measured vector of every code, so the spread costs no state error. A per-part calibration at 27 C and 1.8 V picks the varactor codes and the I and Q codes of each of the sixteen 22.5 degree states. A SystemVerilog decoder holds that table, loaded serially, and turns a 4-bit phase command into the 18 logic levels of the analog core. The user guide, with the table format, the calibration procedure, the porting note and the results, is the datasheet in doc/.
+Gibrot is a 4-bit active vector-summation phase shifter for one receive element of a 76 to 84 GHz automotive FMCW radar, in transistors on IHP SG13G2. It sits between the element's LNA and the transconductor of its down-conversion mixer. The RF input is split into quadrature by a lumped transformer hybrid with a 3-bit varactor trim on each output, amplified by cascode buffers, weighted by two 5-bit current-steering cascode VGAs and summed with a selectable sign in a transformer-coupled interpolator. Each VGA is built from 31 identical unit slices that run at the same current density whether their bit is set or not, so the cascode nodes do not change impedance with the code. The VGA's phase still moves with the code, because each code adds collector capacitance to its output tank and the off units leak a little of the input: on the schematic the phase spreads by about 18 degrees over codes 1 to 31 at tt, and a fit with those two terms leaves 0.5 degrees. Calibration keeps the measured vector of every code, so the spread costs no state error. A per-part calibration at 27 C and 1.8 V picks the varactor codes and the I and Q codes of each of the sixteen 22.5 degree states. A SystemVerilog decoder holds that table, loaded serially, and turns a 4-bit phase command into the 18 logic levels of the analog core. The user guide, with the table format, the calibration procedure, the porting note and the results, is the datasheet in doc/.
 
 ```
  rfin ─► hybrid ─┬─ I ─► buffer ─► VGA-I (31 units) ─► xfmr ─► interp I half ─┐
    50 Ω  │ 3-bit  └─ Q ─► buffer ─► VGA-Q (31 units) ─► xfmr ─► interp Q half ─┴─► out xfmr ─► outp/outn ─► mixer gm
    varbank I/Q ▲          ▲                 ▲ 10 steering bits       ▲ 2 quadrant selects
-               └──────────┴── bias (PTAT, from iref) ── 12 bit drivers ◄── 18 logic levels ◄── decoder ◄── phase[3:0], serial table
+               └──────────┴── bias (steeper than PTAT, from iref) ── 12 bit drivers ◄── 18 logic levels ◄── decoder ◄── phase[3:0], serial table
 ```
 
 ## Ports
@@ -32,10 +32,10 @@ The decoder (rtl/decoder.sv, on sg13g2_stdcell at vddd) drives the 18 logic inpu
 |---|---|
 | hybrid | coupled-coil quadrature hybrid with an rppd termination at its isolated port |
 | varbank | 3-bit sg13_lv_nmos varactor bank, binary-weighted |
-| buffer | common-emitter npn13G2 stage at 4.5 mA, fed from a local supply one diode below vdd |
+| buffer | common-emitter npn13G2 stage at 4.5 mA under a common-base device, its load coil on a local node 10 ohm from vdd and decoupled by 2 pF |
 | vga_pair | I and Q VGAs, 4.5 mA each, 31 unit slices each with their own steering pair and bypass, drawn |
 | interp | two Gilbert halves, 4 mA each, sharing the output transformer, with the collector damping, drawn |
-| bias | PTAT bias voltages for each stage, from the fixed 100 uA reference, with no loop and no amplifier |
+| bias | bias voltages for each stage whose currents follow I27 (1.75 T/T27 - 0.75), steeper than PTAT, from the fixed 100 uA reference, with no loop and no amplifier |
 | bitdrv | hv nMOS pair that steers a 100 uA sink into one of two base nodes |
 | mixer_gm | bench load: the mixer transconductor that the shifter drives, not part of the IP |
 | decoder | SystemVerilog: 198-bit serial table, phase register on strobe, 18 registered outputs, reset to the uncalibrated table |

@@ -6,10 +6,10 @@ Gibrot is a 4-bit active vector-summation phase shifter for one receive element 
  rfin ─► hybrid ─┬─ I ─► buffer ─► VGA-I (31 units) ─► xfmr ─► interp I half ─┐
    50 Ω  │ 3-bit  └─ Q ─► buffer ─► VGA-Q (31 units) ─► xfmr ─► interp Q half ─┴─► out xfmr ─► outp/outn ─► mixer gm
    varbank I/Q ▲          ▲                 ▲ 10 steering bits       ▲ 2 quadrant selects
-               └──────────┴── bias (PTAT, from iref) ── 12 bit drivers ◄── 18 logic levels ◄── decoder ◄── phase[3:0], serial table
+               └──────────┴── bias (steeper than PTAT, from iref) ── 12 bit drivers ◄── 18 logic levels ◄── decoder ◄── phase[3:0], serial table
 ```
 
-The RF input is split into quadrature by a lumped transformer hybrid. A 3-bit MOS varactor bank on each hybrid output trims the I/Q skew. Two cascode buffers drive two 5-bit current-steering cascode VGAs, each built from 31 identical unit slices. The VGA outputs are summed by a transformer-coupled Gilbert interpolator, whose quadrant selects set the sign of each half. A PTAT bias block, fed by a 100 uA reference, sets every stage current. The decoder holds the per-state code table and turns a 4-bit phase command into the 18 logic levels of the analog core.
+The RF input is split into quadrature by a lumped transformer hybrid. A 3-bit MOS varactor bank on each hybrid output trims the I/Q skew. Two cascode buffers drive two 5-bit current-steering cascode VGAs, each built from 31 identical unit slices. The VGA outputs are summed by a transformer-coupled Gilbert interpolator, whose quadrant selects set the sign of each half. A bias block, fed by a 100 uA reference, sets every stage current on a law steeper than PTAT, so that the gain holds hot. The decoder holds the per-state code table and turns a 4-bit phase command into the 18 logic levels of the analog core.
 
 ## Ports
 
@@ -95,7 +95,7 @@ Gibrot carries the W-band phase shifter of "A 70–100 GHz direct-conversion tra
 | VGA dump side | one shared cascode node with a dummy inductor | 31 identical unit slices, each with its own cascode node and steering pair | the cascode nodes keep their impedance at every code, and identical units avoid the phase steps of differently sized npn13G2 devices |
 | I/Q buffers | common-emitter stages | common-emitter stages with a common-base device on each collector, the load coil on its own decoupled node | the gain device's base-collector capacitance made the hybrid follow the buffer tank, so the varactor trim span fell from 14.2 to 9.1 degrees as the coil was cut to centre the tank on the band. With the cascode the span stayed at 13.5 to 13.6 degrees at tt for coils of 33, 26 and 25 pH |
 | varactors | process varactors | sg13_lv MOS varactors, binary weighted, gates fed through 10 kohm | the kit's MOS varactor has ngspice models |
-| bias | fixed bias | PTAT currents from a 100 uA reference | the HBTs lose gain hot, and PTAT current holds the gain from -40 to 125 C |
+| bias | fixed bias | stage currents following I27 (1.75 T/T27 - 0.75) from a 100 uA reference, 61% of the 27 C current at -40 C and 157% at 125 C | the HBTs lose gain hot. PTAT current holds gm but not the 80 GHz gain, which fell 6.8 dB from slow_cold to slow_hot, and the steeper law brings the two within 0.2 dB |
 | passives | drawn transformers | lumped coils and transformers with Q = 10 at 80 GHz, outside the drawn core | the kit has no inductor model for ngspice |
 | calibration | per-element memory | serially loaded 198-bit table in the decoder | the same codes per state, loaded through a chain for four elements |
 
