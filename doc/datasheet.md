@@ -83,7 +83,7 @@ The calibration keeps the measured vector of every code. The VGA phase moves wit
 | interp, drawn | 3,592 | signoff, from the drawn layout |
 | coils and transformers | about 19,000 | estimate, see below |
 
-The coils are not drawn. The estimate takes a one-turn loop at 1 pH per um of perimeter, with 25 um of clearance around each: the hybrid transformer (119 pH) about 3,600 um2, the two buffer coils (33 pH) about 1,800 um2, the two VGA transformers (150 pH secondaries) about 8,000 um2 and the output transformer (200 pH) about 5,600 um2. The hybrid, the buffers, the varactor banks, the bias block and the bit drivers are not drawn yet.
+The coils are not drawn. The estimate takes a one-turn loop at 1 pH per um of perimeter, with 25 um of clearance around each: the hybrid transformer (119 pH) about 3,600 um2, the two buffer coils (25 pH) about 1,600 um2, the two VGA transformers (150 pH secondaries) about 8,000 um2 and the output transformer (200 pH) about 5,600 um2. The hybrid, the buffers, the varactor banks, the bias block and the bit drivers are not drawn yet.
 
 ## Porting note
 

@@ -30,7 +30,7 @@ The interpolator holds two Gilbert halves, I above and Q below, mirrored about t
 
 The pair bases enter on the left edge at the pair rows. ip runs on Metal4 with in on Metal5 straight above it (and qp with qn below), and ip folds back beside itself so that both lines are 40 um long. The centre tap vb is decoupled by two 0.8 pF strips along the top and bottom edges, over the pull-ups, and reaches them from a pad on the left edge through a TopMetal2 spine. Each quad base has two 190 fF bypass caps, one stacked over each of its two devices, because one 380 fF cap over one end would reach the far device through about 25 pH and turn inductive at 80 GHz. Every RF path changes layer through via arrays, because one Via1 to Via4 cut is about 9 ohm. The 100 ohm damping rppd sits between the outn and outp collector columns, next to the ground strap at the block's centre, so that it loads the quad collectors before the output lines.
 
-The outp and outn lines and the input lines add their inductance in series with the transformers, and they are modelled at the top level in the same way as outi. The output transformer was retuned around them to a 70 pH primary.
+The outp and outn lines and the input lines add their inductance in series with the transformers, and they are modelled at the top level in the same way as outi. The output transformer was retuned around them to a 70 pH primary, and later to 40 pH, which centres the interpolator's tank on the band over the corners.
 
 ## RF nets and their inductance
 
