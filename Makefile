@@ -13,7 +13,11 @@ MODEL_CORNERS = tt slow_hot fast_cold slow_cold
 MODEL_SAMPLES = 8
 MADE_BY = at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . || echo ' with uncommitted changes') on $$(date -u +%F)
 
-.PHONY: typical test decks check-decks cases check-cases decoder flow pytest signoff packages crossed layout pictures plots model-band model-mismatch model-compression
+# Collector current of peak fT of one npn13G2 with the slow HBT models, outside CI
+ft-density:
+	cd $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models && ngspice -b $(CURDIR)/benches/ft_density.sp
+
+.PHONY: ft-density typical test decks check-decks cases check-cases decoder flow pytest signoff packages crossed layout pictures plots model-band model-mismatch model-compression
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:

@@ -1,16 +1,9 @@
-* npn13G2 Nx=1: collector current of peak fT, ss (wcs) HBT models, at 125 C and 27 C
-*
-* Outside the sign-off configuration. Run it from a folder holding the kit's
-* ngspice .spiceinit (the osdi lines), with the kit's model folder on the
-* source path, for example:
-*   cd $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models && ngspice -b /path/to/benches/ft_density.sp
-* The base is fed by a DC current with a 1 A AC current on top, the collector
-* sits on a DC source (an AC short), so h21 = i(vc) and fT = |h21| * 5 GHz,
-* which holds while |h21| is well above one. The base current is stepped by
-* 5% and the collector current of the largest fT is printed, with that fT.
-* The collector voltages are those the stages see at slow_hot: VGA unit
-* 0.77 V (vdd - 0.85 V, as in the bias bench), buffer and interpolator pair
-* about 0.80 V (vdd - VBE of the cascode or quad device), and 1.0 V.
+* npn13G2 peak-fT current
+
+* Run it from the kit's model folder (make ft-density). The collector sits on
+* a DC source, so h21 = i(vc) for the 1 A AC base current, and fT is |h21|
+* times 5 GHz while |h21| is well above one. The collector voltages are those
+* the stages see at slow_hot.
 
 .lib cornerHBT.lib hbt_wcs
 
