@@ -284,6 +284,7 @@ def main():
         record = transient(session, schedule)
         log(f"transient took {record['points']} points, {cpu_seconds():.1f} s of CPU so far")
         session.load(ac_deck)
+        session.use_klu()
         responses = phases(session, schedule, record)
         log(f"AC of {table.STATES} states done, {cpu_seconds():.1f} s of CPU so far")
     except SpiceError as error:

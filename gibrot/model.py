@@ -477,6 +477,7 @@ class Runner:
             self.session.command("destroy all")
             self.session.command("remcirc")
         self.session.load(path)
+        self.session.use_klu()
         self.loaded = True
         self.vddd = float(environment("SIGNOFF_VDDD"))
         if condition:
@@ -484,6 +485,7 @@ class Runner:
             self.session.command(f"alterparam vdd={vdd}")
             self.session.command(f"alterparam vddd={self.vddd}")
             self.session.command("reset")
+            self.session.use_klu()
             self.session.command(f"option temp={temp}")
 
     def mark(self, text):
@@ -506,9 +508,10 @@ class Runner:
         """Output noise density in V^2/Hz at 80 GHz."""
         output = f"v({node},{other})" if other else f"v({node})"
         self.session.command("destroy all")
-        self.session.command(f"noise {output} {source} lin 1 {CAL_FREQ} {CAL_FREQ}")
-        self.analyses += 1
-        return float(self.session.vector("onoise_spectrum")[0] ** 2)
+        with self.session.sparse_solver():
+            self.session.command(f"noise {output} {source} lin 1 {CAL_FREQ} {CAL_FREQ}")
+            self.analyses += 1
+            return float(self.session.vector("onoise_spectrum")[0] ** 2)
 
     def resistor_noise_ratio(self):
         """Noise of the lone rppd probe against 4kTR, which must be near 1."""
