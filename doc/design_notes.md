@@ -326,3 +326,8 @@ The drawn lines that end on block ports (12, 34, 40 and 26 pH) are wires, not co
 | bitdrv.bitdrv_off_drop_v (0.3 to 0.4) | 0.353 | 0.382 | 0.331 | 0.391 | 0.316 |
 
 The hybrid's I to Q phase now leaves its 87 to 93 degree block target at three crossings by up to 0.41 degrees, because it was centred on the project's four corners (87.3 to 92.6 degrees), where the cascode buffer's smaller input capacitance widened the spread. Calibration at 27 C takes out the tt skew, and what is left at a crossing is the change from 27 C, which the band rows judge at the project's corners only. The bias law now holds at every crossing, where the PTAT core missed at two.
+
+## CPU time after the bias law
+The first clean-clone CI run with the bias law took 175 core-minutes against the budget of 120, where the landed core had taken 61. A shifter run at tt alone took 459 s of CPU against about 110 s before. Every operating point of the whole shifter now needs about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91, and the fixed gmin ladder no longer converges at all: its last step ends in NaN in the HBT self-heating function. The bias block alone converges in 72 iterations, and removing single parts of the new core, or adding nodesets on its nodes, moved the count between 200 and 450 without a pattern, so no single part of the core is to blame.
+
+KLU solves the whole shifter's operating point in about 40% less time an analysis, and needs about 230 iterations, but ngspice refuses .noise with it. The command benches therefore switch to KLU after loading and back to the sparse solver for each .noise analysis (`option klu` and `option sparse` take effect between analyses). The noise figure of the strongest state came out the same to every printed digit on both solvers, and the resistor noise check still reads 1.000 of 4kTR. A shifter run at tt then took 191 s with the same figures to five digits, the model bench 87 s against 165 s, the compression deck 175 s against 218 s and the stability deck 112 s against 130 s, with the same figures. The swing deck's operating point fails under KLU, so it stays on the sparse solver.
