@@ -29,8 +29,6 @@ xbench source port rfin outp outn vdd vddd vcc iref
 + l_ic0 l_ic1 l_ic2 l_ic3 l_ic4 l_qc0 l_qc1 l_qc2 l_qc3 l_qc4 l_ineg l_qneg l_vi0 l_vi1 l_vi2 l_vq0 l_vq1 l_vq2 harness_static
 xlogic l_ic0 l_ic1 l_ic2 l_ic3 l_ic4 l_qc0 l_qc1 l_qc2 l_qc3 l_qc4 l_ineg l_qneg l_vi0 l_vi1 l_vi2 l_vq0 l_vq1 l_vq2 logic_levels
 
-* solve with KLU, since this deck runs no .noise
-.options klu
 .control
 * highest-gain state
 compose state values 31 31 0 0 4 4

@@ -248,7 +248,7 @@ def phases(session, schedule, record):
         index = [check.name for check in schedule.checks].index(f"state{state}")
         for port, values in record["inputs"].items():
             session.command(f"alter v.xlogic.vl_{port} dc={values[index]:.6g}")
-        session.command(f"ac lin 1 {FREQ:g} {FREQ:g}")
+        session.solve(f"ac lin 1 {FREQ:g} {FREQ:g}")
         responses.append((session.vector("outp") - session.vector("outn"))[0])
         session.command("destroy all")
     return np.array(responses)

@@ -497,7 +497,7 @@ class Runner:
 
     def ac(self, freqs):
         self.session.command("destroy all")
-        self.session.command(f"ac lin {len(freqs)} {freqs[0]} {freqs[-1]}")
+        self.session.solve(f"ac lin {len(freqs)} {freqs[0]} {freqs[-1]}")
         self.analyses += 1
 
     def voltage(self, node, other=None):
@@ -516,7 +516,7 @@ class Runner:
     def resistor_noise_ratio(self):
         """Noise of the lone rppd probe against 4kTR, which must be near 1."""
         self.session.command("destroy all")
-        self.session.command("ac lin 1 1e9 1e9")
+        self.session.solve("ac lin 1 1e9 1e9")
         divider = self.session.vector("probe")[0]
         density = self.noise("probe", source="vprobe")
         resistance = (divider * 1e3 / (1 - divider)).real

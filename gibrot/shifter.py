@@ -106,7 +106,7 @@ class Bench:
             self.ladder = self.choose_ladder(command)
         self.session.command(self.ladder)
         try:
-            self.session.command(command)
+            self.session.solve(command)
         except SpiceError:
             if self.ladder == DYNAMIC_LADDER:
                 raise
@@ -115,13 +115,13 @@ class Bench:
             self.fallbacks += 1
             self.ladder = DYNAMIC_LADDER
             self.session.command(self.ladder)
-            self.session.command(command)
+            self.session.solve(command)
 
     def choose_ladder(self, command):
         """The fixed ladder where it agrees with the dynamic one and is cheaper."""
         self.session.command(DYNAMIC_LADDER)
         start = self.iterations()
-        self.session.command(command)
+        self.session.solve(command)
         dynamic_cost = self.iterations() - start
         reference = self.session.vector("outp") - self.session.vector("outn")
 
@@ -201,7 +201,7 @@ class Bench:
     def resistor_noise_ratio(self):
         """Noise of a lone 1 kohm-class rppd against 4kTR, which must be near 1."""
         self.session.command("destroy all")
-        self.session.command("ac lin 1 1e9 1e9")
+        self.session.solve("ac lin 1 1e9 1e9")
         divider = self.session.vector("probe")[0]
         with self.session.sparse_solver():
             self.session.command("noise v(probe) vprobe lin 1 1e9 1e9")
@@ -372,7 +372,8 @@ def main():
         log("sweeping the strongest state from 60 to 100 GHz")
         figures.update(tuning(bench, calibrated, strongest, band_response, folder, log))
         ladder = "fixed" if bench.ladder == FIXED_LADDER else "dynamic"
-        log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks")
+        solver = "sparse after KLU lost an operating point" if bench.session.klu_dropped else "KLU"
+        log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks, {solver}")
         figures["analyses"] = bench.runs
     except (SpiceError, measure.MeasureError, calibrate.CalibrationError, breakdown.BreakdownError) as error:
         raise SystemExit(f"shifter bench: {error}")

@@ -150,7 +150,7 @@ The drawn blocks:
 
 ![interp layout](interp_layout.png)
 
-The model's records made outside CI sit beside this datasheet, each naming the run that made it:
+The model's records made outside CI sit beside this datasheet, each naming the run that made it. They were made on the first tuning (common-emitter buffers, PTAT bias), before the buffers were cascoded and the bias law was steepened, and have not been redone on the present chain:
 
 | record | result |
 |---|---|
