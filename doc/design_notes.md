@@ -330,4 +330,6 @@ The hybrid's I to Q phase now leaves its 87 to 93 degree block target at three c
 ## CPU time after the bias law
 The first clean-clone CI run with the bias law took 175 core-minutes against the budget of 120, where the landed core had taken 61. A shifter run at tt alone took 459 s of CPU against about 110 s before. Every operating point of the whole shifter now needs about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91, and the fixed gmin ladder no longer converges at all: its last step ends in NaN in the HBT self-heating function. The bias block alone converges in 72 iterations, and removing single parts of the new core, or adding nodesets on its nodes, moved the count between 200 and 450 without a pattern, so no single part of the core is to blame.
 
-KLU solves the whole shifter's operating point in about 40% less time an analysis, and needs about 230 iterations, but ngspice refuses .noise with it. The command benches therefore switch to KLU after loading and back to the sparse solver for each .noise analysis (`option klu` and `option sparse` take effect between analyses). The noise figure of the strongest state came out the same to every printed digit on both solvers, and the resistor noise check still reads 1.000 of 4kTR. A shifter run at tt then took 191 s with the same figures to five digits, the model bench 87 s against 165 s, the compression deck 175 s against 218 s and the stability deck 112 s against 130 s, with the same figures. The swing deck's operating point fails under KLU, so it stays on the sparse solver.
+KLU solves the whole shifter's operating point in about 40% less time an analysis, and needs about 230 iterations, but ngspice refuses .noise with it. The command benches therefore switch to KLU after loading and back to the sparse solver for each .noise analysis (`option klu` and `option sparse` take effect between analyses). The noise figure of the strongest state came out the same to every printed digit on both solvers, and the resistor noise check still reads 1.000 of 4kTR. A shifter run at tt then took 191 s with the same figures to five digits, and the model bench 87 s against 165 s.
+
+The first clean-clone CI run with KLU everywhere failed: KLU found no operating point in the first analysis at slow_hot and slow_cold, in five of the eight mismatch samples, in the stability deck at slow_hot and in the function run's AC at slow_cold, where the sparse solver had found one in every run. The command benches now go on with the sparse solver for the rest of a run once KLU loses an operating point, and the shifter bench says in its log which solver it ended on. The stability and compression decks, which saved 14% and 20% on KLU, went back to the sparse solver, because a plain deck cannot retry an analysis. The swing deck's operating point fails under KLU, so it stays on the sparse solver too.
