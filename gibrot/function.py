@@ -248,7 +248,7 @@ def phases(session, schedule, record):
         index = [check.name for check in schedule.checks].index(f"state{state}")
         for port, values in record["inputs"].items():
             session.command(f"alter v.xlogic.vl_{port} dc={values[index]:.6g}")
-        session.solve(f"ac lin 1 {FREQ:g} {FREQ:g}")
+        session.command(f"ac lin 1 {FREQ:g} {FREQ:g}")
         responses.append((session.vector("outp") - session.vector("outn"))[0])
         session.command("destroy all")
     return np.array(responses)
@@ -284,7 +284,6 @@ def main():
         record = transient(session, schedule)
         log(f"transient took {record['points']} points, {cpu_seconds():.1f} s of CPU so far")
         session.load(ac_deck)
-        session.use_klu()
         responses = phases(session, schedule, record)
         log(f"AC of {table.STATES} states done, {cpu_seconds():.1f} s of CPU so far")
     except SpiceError as error:

@@ -477,7 +477,6 @@ class Runner:
             self.session.command("destroy all")
             self.session.command("remcirc")
         self.session.load(path)
-        self.session.use_klu()
         self.loaded = True
         self.vddd = float(environment("SIGNOFF_VDDD"))
         if condition:
@@ -485,7 +484,6 @@ class Runner:
             self.session.command(f"alterparam vdd={vdd}")
             self.session.command(f"alterparam vddd={self.vddd}")
             self.session.command("reset")
-            self.session.use_klu()
             self.session.command(f"option temp={temp}")
 
     def mark(self, text):
@@ -497,7 +495,7 @@ class Runner:
 
     def ac(self, freqs):
         self.session.command("destroy all")
-        self.session.solve(f"ac lin {len(freqs)} {freqs[0]} {freqs[-1]}")
+        self.session.command(f"ac lin {len(freqs)} {freqs[0]} {freqs[-1]}")
         self.analyses += 1
 
     def voltage(self, node, other=None):
@@ -508,15 +506,14 @@ class Runner:
         """Output noise density in V^2/Hz at 80 GHz."""
         output = f"v({node},{other})" if other else f"v({node})"
         self.session.command("destroy all")
-        with self.session.sparse_solver():
-            self.session.command(f"noise {output} {source} lin 1 {CAL_FREQ} {CAL_FREQ}")
-            self.analyses += 1
-            return float(self.session.vector("onoise_spectrum")[0] ** 2)
+        self.session.command(f"noise {output} {source} lin 1 {CAL_FREQ} {CAL_FREQ}")
+        self.analyses += 1
+        return float(self.session.vector("onoise_spectrum")[0] ** 2)
 
     def resistor_noise_ratio(self):
         """Noise of the lone rppd probe against 4kTR, which must be near 1."""
         self.session.command("destroy all")
-        self.session.solve("ac lin 1 1e9 1e9")
+        self.session.command("ac lin 1 1e9 1e9")
         divider = self.session.vector("probe")[0]
         density = self.noise("probe", source="vprobe")
         resistance = (divider * 1e3 / (1 - divider)).real

@@ -1,6 +1,5 @@
 """ngspice shared-library session"""
 
-import contextlib
 import ctypes
 import glob
 import os
@@ -50,7 +49,6 @@ class Session:
 
     def __init__(self, log_path=None, library=LIBRARY):
         self.lines, self.errors, self.exited = [], [], None
-        self.solver, self.klu_dropped = "sparse", False
         self.log = open(log_path, "w") if log_path else None
         self.spice = ctypes.CDLL(library)
         self._callbacks = (_PRINT(self._print), _STATUS(lambda *_: 0), _EXIT(self._exit),
@@ -88,38 +86,6 @@ class Session:
 
     def load(self, path):
         self.command(f"source {path}")
-
-    def use_klu(self):
-        """Solve with KLU, which takes about 40% less time an analysis on the whole shifter."""
-        if self.klu_dropped:
-            self.command("option sparse")
-            return
-        self.solver = "klu"
-        self.command("option klu")
-
-    def solve(self, command):
-        """Run one analysis. Where KLU finds no operating point, go on with the sparse solver."""
-        try:
-            self.command(command)
-        except SpiceError:
-            if self.solver != "klu":
-                raise
-            # KLU loses some operating points that the sparse solver finds, and a
-            # circuit that lost one tends to lose more, so the rest of the run stays sparse.
-            self.solver = "sparse"
-            self.klu_dropped = True
-            self.command("option sparse")
-            self.command(command)
-
-    @contextlib.contextmanager
-    def sparse_solver(self):
-        """Run what is inside on the sparse solver, which .noise needs."""
-        self.command("option sparse")
-        try:
-            yield
-        finally:
-            if self.solver == "klu":
-                self.command("option klu")
 
     def vector(self, name):
         """A vector of the current plot, as a numpy array (complex for AC)."""

@@ -43,7 +43,6 @@ def netlist(header, cells, blocking=False):
              f".include {os.path.join(ROOT, 'cells', 'shifter.sp')}",
              # Newton from the zero start never converges on this circuit, so go
              # straight to gmin stepping; the solution is the same, in a third of the time.
-             # The bench switches to KLU after loading and back to sparse for each .noise.
              ".options sparse noopiter",
              "vsupply vdd 0 {vdd}",
              "vlogic vddd 0 {vddd}",
@@ -81,7 +80,6 @@ class Bench:
             deck.write(netlist(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), blocking))
         self.session = Session(os.path.join(folder, "ngspice.log"))
         self.session.load(path)
-        self.session.use_klu()
         self.vddd = float(environment("SIGNOFF_VDDD"))
         self.runs = 0
         self.ladder = None
@@ -93,7 +91,6 @@ class Bench:
         self.session.command(f"alterparam vdd={vdd}")
         self.session.command(f"alterparam vddd={vddd}")
         self.session.command("reset")
-        self.session.use_klu()
         self.session.command(f"option temp={temp}")
 
     def state(self, row, vi, vq):
@@ -106,7 +103,7 @@ class Bench:
             self.ladder = self.choose_ladder(command)
         self.session.command(self.ladder)
         try:
-            self.session.solve(command)
+            self.session.command(command)
         except SpiceError:
             if self.ladder == DYNAMIC_LADDER:
                 raise
@@ -115,13 +112,13 @@ class Bench:
             self.fallbacks += 1
             self.ladder = DYNAMIC_LADDER
             self.session.command(self.ladder)
-            self.session.solve(command)
+            self.session.command(command)
 
     def choose_ladder(self, command):
         """The fixed ladder where it agrees with the dynamic one and is cheaper."""
         self.session.command(DYNAMIC_LADDER)
         start = self.iterations()
-        self.session.solve(command)
+        self.session.command(command)
         dynamic_cost = self.iterations() - start
         reference = self.session.vector("outp") - self.session.vector("outn")
 
@@ -176,11 +173,10 @@ class Bench:
     def noise_figures(self, row, vi, vq, freqs=BAND):
         """Noise figure of one state at each frequency of the band."""
         output, _ = self.ac(row, vi, vq, freqs)
-        with self.session.sparse_solver():
-            self.analyse(f"noise v(outp,outn) vsource lin {len(freqs)} {freqs[0]} {freqs[-1]}")
-            # step back from the integrated noise to the spectrum
-            self.session.command("setplot previous")
-            density = self.session.vector("onoise_spectrum") ** 2
+        self.analyse(f"noise v(outp,outn) vsource lin {len(freqs)} {freqs[0]} {freqs[-1]}")
+        # step back from the integrated noise to the spectrum
+        self.session.command("setplot previous")
+        density = self.session.vector("onoise_spectrum") ** 2
         if len(density) != len(freqs):
             raise SpiceError(f"noise gave {len(density)} points for {len(freqs)} frequencies")
         return np.array([measure.noise_figure_db(density[k], output[k], SOURCE_OHM) for k in range(len(freqs))])
@@ -193,19 +189,17 @@ class Bench:
         self.state(row, vi, vq)
         self.session.command("destroy all")
         # One point per summary keeps each device's output noise in the plot.
-        with self.session.sparse_solver():
-            self.analyse(f"noise v(outp,outn) vsource lin 1 {freq} {freq} 1")
-            self.runs += 1
-            return breakdown.measure(self.session, connections)
+        self.analyse(f"noise v(outp,outn) vsource lin 1 {freq} {freq} 1")
+        self.runs += 1
+        return breakdown.measure(self.session, connections)
 
     def resistor_noise_ratio(self):
         """Noise of a lone 1 kohm-class rppd against 4kTR, which must be near 1."""
         self.session.command("destroy all")
-        self.session.solve("ac lin 1 1e9 1e9")
+        self.session.command("ac lin 1 1e9 1e9")
         divider = self.session.vector("probe")[0]
-        with self.session.sparse_solver():
-            self.session.command("noise v(probe) vprobe lin 1 1e9 1e9")
-            density = self.session.vector("onoise_spectrum")[0] ** 2
+        self.session.command("noise v(probe) vprobe lin 1 1e9 1e9")
+        density = self.session.vector("onoise_spectrum")[0] ** 2
         resistance = (divider * 1e3 / (1 - divider)).real
         kelvin = float(environment("SIGNOFF_TEMP")) + 273.15
         expected = 4 * measure.BOLTZMANN * kelvin * resistance * abs(1 - divider) ** 2
@@ -372,8 +366,7 @@ def main():
         log("sweeping the strongest state from 60 to 100 GHz")
         figures.update(tuning(bench, calibrated, strongest, band_response, folder, log))
         ladder = "fixed" if bench.ladder == FIXED_LADDER else "dynamic"
-        solver = "sparse after KLU lost an operating point" if bench.session.klu_dropped else "KLU"
-        log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks, {solver}")
+        log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks")
         figures["analyses"] = bench.runs
     except (SpiceError, measure.MeasureError, calibrate.CalibrationError, breakdown.BreakdownError) as error:
         raise SystemExit(f"shifter bench: {error}")
