@@ -250,5 +250,5 @@ The first extracted core was measured by side runs (stage transfers from 60 to 1
    * - H5
      - Two more swing tones and a stage bench push the CI's CPU time further over its budget.
      - CI risk on a 2-core machine
-     - Built: one stepped transient for the swing and two wide sweeps inside the shifter bench, no new bench.
+     - Built: one stepped transient for the swing and two wide sweeps inside the shifter bench, no new bench. The budget is still missed, because the bias law made every operating point of the whole shifter about four times as costly, and the CPU time is on the pending list.
      - the CPU time of the CI run recorded in the README
