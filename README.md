@@ -96,25 +96,27 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 675d15e (2026-12-20, `git clone . /tmp/clean && cd /tmp/clean && /usr/bin/time -v bash .ci/run`). The commits after it change only the documents, which no CI run reads for a figure. The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run took 817 s of wall time on 8 cores and 61 core-minutes of CPU (3,615 s user and 64 s system, from `/usr/bin/time`), so a 2-core machine lands it in about 31 minutes. Nothing sat beside that clone, so signoff's lock comparison had nothing to compare (not applicable). The run of cc87242 just before it, with a copy of the shared folder beside the clone, an empty HOME and CI=true, passed the lock comparison and gave the same figures in 66 core-minutes, and the run of c3b2c69 with the same benches in 57. 146 known-answer tests passed. `signoff run` ended SIGNOFF OPEN on signoff/gibrot.toml (every item met but the noise figure, which is on the pending list, and all four of its planted faults caught) and SIGNOFF PASS on signoff/vga_pair.toml and signoff/interp.toml. The CI run of 1b235e8, before the model, the decoder and its flow were added, took 142 core-minutes (see CPU time below).
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3eeec93 (2026-12-20), made as CI makes it: `git clone` of the project with a read-only copy of the shared folder beside it, an empty HOME, CI=true and no standard input, under `/usr/bin/time -v`. The commits after it change only the documents and the project's own rows of the pending list, which no figure depends on. The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,668 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, all four planted faults caught, lock compared with the shared folder), on signoff/vga_pair.toml and on signoff/interp.toml. 210 known-answer tests passed.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
 | function, decoder acting (states in order) | 16 | 16 | 16 | 16 | 16 | extracted |
-| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | | | | extracted |
-| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.42 to 0.82 | | | | extracted |
-| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.26 | 0.96 | 2.80 | 1.07 | extracted |
-| gain rms at 80 GHz (dB) | 1 | 0.09 | 0.13 | 0.15 | 0.10 | extracted |
-| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.07 to 0.15 | | | | extracted |
-| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.0 | extracted |
-| worst S11, 76 to 84 GHz, every state (dB) | -8 | -22.6 | -24.4 | -20.5 | -24.3 | extracted |
-| noise figure, highest-gain state (dB) | 16 | 11.6 | 17.5, missed | 8.4 | 13.3 | extracted |
-| supply power (mW) | 60 (tt) | 53.4 | | | | extracted |
-| largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.22 | 1.26 | 1.54 | 1.17 | extracted |
-| ring-down after a supply and input kick (dB) | -40 | -75.2 | -75.3 | -75.2 | -75.7 | extracted |
-| model against transistors, state phase rms (deg) | 1.5 | 0.10 | 0.07 | 0.08 | | model and extracted |
-| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.63 | | | | extracted |
-| input 1 dB compression, stretch (dBm) | -15 (tt) | -10.4 | | | | extracted |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.66 | | | | extracted |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.48 to 0.89 | | | | extracted |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 2.10 | 1.51 | 3.73 | 2.07 | extracted |
+| gain rms at 80 GHz (dB) | 1 | 0.08 | 0.12 | 0.17 | 0.11 | extracted |
+| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.09 to 0.13 | | | | extracted |
+| mean gain at 80 GHz (dB) | 0 or more | 17.3 | 7.7 | 19.6 | 7.8 | extracted |
+| worst S11, 76 to 84 GHz, every state (dB) | -8 | -20.9 | -23.2 | -19.2 | -22.5 | extracted |
+| noise figure, highest-gain state (dB) | 16 | 11.58 | 15.01 | 8.93 | 12.68 | extracted |
+| supply power (mW) | 60 (tt) | 54.1 | | | | extracted |
+| largest HBT VCE at 1.98 V, -15 dBm, worst of 76, 80 and 84 GHz (V) | 1.6 | 1.437 | 1.268 | 1.528 | 1.183 | extracted |
+| ring-down after a supply and input kick (dB) | -40 | -68.6 | -77.7 | -62.6 | -72.6 | extracted |
+| model against transistors, state phase rms (deg) | 1.5 | 0.16 | 0.09 | 0.16 | | model and extracted |
+| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.66 | | | | extracted |
+| input 1 dB compression, stretch (dBm) | -15 (tt) | -14.5 | | | | extracted |
+
+The noise figure now meets the specification at every corner, with 0.99 dB of margin at slow_hot, where the first extracted core gave 17.5 dB. At slow_hot it rises from 14.5 dB at 76 GHz to 16.4 dB at 84 GHz (datasheet plots), because the VGA output node still peaks below the band. The swing row covers the band: the interpolator quad reached 1.528, 1.523 and 1.516 V at 80, 76 and 84 GHz at fast_cold and 1.98 V.
 
 The logic rows, from the same run:
 
@@ -126,38 +128,48 @@ The logic rows, from the same run:
 | worst setup slack, slow and fast with 5% derate (ns) | 0 or more | 13.81 (slow) |
 | worst hold slack, slow and fast with 5% derate (ns) | 0 or more | 0.066 (fast) |
 
-The project's own rows were met at every corner: the function run's logic levels and steering bases matched the loaded table at every dwell (0 mismatches), both trim nodes sat within 0.1 nV of 0 V with the source behind a blocking capacitor, the side-node and low-band ring-downs were -95.2 and -75.2 dB at worst, and the varactor trim spanned 14.2, 14.1, 13.3 and 14.9 degrees at tt, slow_hot, fast_cold and slow_cold against 12. The early envelope that proves the chain alive in the stability run was 72.7, 14.2, 169 and 53.1 mV against a 1 mV floor. The model's noise figure was 11.0, 17.6 and 7.9 dB at tt, slow_hot and fast_cold, against 11.1, 17.7 and 8.4 dB from .noise in the same runs.
+The project's own rows, from the same run:
 
-The two margins that the drawing was expected to eat, on the schematic (CI run of 819ed87, before the core was drawn) against the extracted core (this run):
+| row | limit | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|---|
+| varactor trim span at 80 GHz (deg) | 12 or more | 13.47 | 12.24 | 15.33 | 13.95 |
+| ring-down of the side nodes, supply pin and local supply nodes included (dB) | -40 | -68.6 | -78.4 | -62.6 | -72.6 |
+| ring-down from 0.2 to 10 GHz (dB) | -40 | -79.6 | -77.7 | -81.4 | -78.5 |
+| early envelope that proves the chain alive (mV) | 1 or more | 26.9 | 4.6 | 66.1 | 12.3 |
+| logic levels and steering bases away from the loaded table, function run | 0 | 0 | 0 | 0 | 0 |
+| DC level of either trim node with the source behind a blocking capacitor (mV) | within 10 | under 3e-9 | under 3e-9 | under 3e-9 | under 3e-9 |
 
-| row | limit | schematic | extracted |
-|---|---|---|---|
-| noise figure at slow_hot (dB) | 16 | 15.1 | 17.5, missed |
-| largest VCE at fast_cold, 1.98 V (V) | 1.6 | 1.54 | 1.54 |
+The stability bench feeds vdd through 1 nH into damped on-chip decoupling. The shifter bench prints each stage's peak from one wide sweep of its strongest state, and that state's gain over the band:
+
+| figure | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| buffer tank, I path (GHz) | 81.0 | 76.6 | 85.7 | 79.1 |
+| VGA output node, I path (GHz) | 72.1 | 68.7 | 74.2 | 69.2 |
+| interpolator tank, I path (GHz) | 80.3 | 76.5 | 83.6 | 77.6 |
+| chain (GHz) | 77.1 | 74.6 | 80.5 | 74.9 |
+| strongest state's gain at 76, 80, 84 GHz (dB) | 17.9, 17.5, 15.5 | 9.3, 7.9, 5.5 | 19.0, 19.9, 19.5 | 9.5, 8.0, 5.3 |
 
 The drawn blocks, each in its own configuration at tt, slow_hot and fast_cold, from the same run:
 
 | block | DRC errors | LVS | area (um2) | wiring (fF) | row | limit | worst |
 |---|---|---|---|---|---|---|---|
 | vga_pair | 0 | 337 devices and 29 ports match | 39,564 | 2,084 | code steps that fail to raise the output, either VGA | 0 | 0 |
-| interp | 0 | 27 devices and 13 ports match | 3,592 | 232 | departure from 180 degrees when a select toggles (deg) | 5 | 3.05 (slow_hot) |
+| interp | 0 | 27 devices and 13 ports match | 3,592 | 232 | departure from 180 degrees when a select toggles (deg) | 5 | 3.85 (fast_cold) |
 
-Five planted faults were caught in the same run: in the circuits, the I half's quadrant-select bases exchanged (caught by the function row), the trim tie left off (caught by the trim bias row) and the bit-2 varactor drawn at bit 1's width (caught by the trim span that the model computes from its front-end runs, a figure of the model); in the layout, the b+ and b- quad collectors on the wrong output lines (caught by LVS); and in the logic, vi and vq unpacked in the other order (caught by the decoder testbench).
+Five planted faults were caught in the same run: in the circuits, the I half's quadrant-select bases exchanged (caught by the function row), the trim tie left off (caught by the trim bias row) and the bit-2 varactor drawn at bit 1's width (caught by the trim span that the model computes from its front-end runs); in the layout, the b+ and b- quad collectors on the wrong output lines (caught by LVS); and in the logic, vi and vq unpacked in the other order (caught by the decoder testbench).
 
-On the extracted VGA, code 0 sits 26 to 30 dB under full code over the corners (42 dB on the schematic), so the lowest codes sit close to the leak, and the phase spread over codes 1 to 31 reads 51 to 83 degrees. The fit with an on-unit vector, an off-unit leak and a code-dependent tank leaves 0.7 degrees at tt. Calibration and the model keep the measured vector of every code, so the binding rows do not depend on the spread.
+On the extracted VGA the phase over codes 1 to 31 spreads by 59 to 79 degrees over the corners. Calibration and the model keep the measured vector of every code, so the binding rows do not depend on the spread.
 
 ### CPU time
 
-The CI run of 1b235e8 took 142 core-minutes, mostly in the twelve shifter runs. Two changes to the benches cut that, both recorded in the design notes with the runs behind them. The static logic inputs of the shifter, interp, stability, swing and compression benches and of the model's front end are driven through a 1 kohm driver resistance instead of a kit buffer each, because the bit drivers' gates draw no DC current, and the 72 PSP devices of the buffers took most of each operating point. The shifter bench also keeps fixed gmin stepping where it converges to the same output in fewer iterations than the dynamic stepping. The binding figures of the earlier run came out the same to the printed digits, except the mean gain at slow_cold (9.0 dB against 9.1) and the stability run's early envelope at slow_hot (14.2 mV against 14.1), where calibration and the solver landed a little differently. The function run and the power bench keep the kit buffers. The stock OpenROAD flow of the decoder takes about 4 core-minutes of the 61.
+The run took 147 core-minutes of CPU (8,762 s user and 81 s system, from `/usr/bin/time`), over the budget of 120, so a 2-core machine would need about 74 minutes. The landed core before this retune took 61. The bias law made every operating point of the whole shifter about four times as costly to find (about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91), and the twelve shifter runs, each about 250 analyses, take most of the time. The swing bench's three tones add about 8 core-minutes. KLU cut the shifter's time by more than half but lost operating points that the sparse solver finds, at two corners and five of the eight mismatch samples, so it was taken out again. The design notes record both attempts. The CPU time stays on the pending list.
 
 ## Open items
 
 The pending list in signoff/pending holds every unmet figure and every part not built yet, each with its reason.
 
-The noise figure of the highest-gain state at slow_hot is 17.5 dB on the extracted core against the specification's 16 dB (15.1 dB on the schematic before the core was drawn). The chain's tanks sit below the band, lowest at slow_hot, so the gain falls by about 6 dB from 76 to 84 GHz at every corner (datasheet plots). Lifting the buffer, VGA and output tanks reached 15.5 to 15.6 dB at slow_hot in side runs, but then the project's trim span row missed at tt and fast_cold (the buffer's load reaches the hybrid through its base-collector capacitance) or the interpolator's sign row missed at fast_cold, so the design keeps its first tuning. The twenty-seven attempts that ran the noise figure are in the design notes. A fix needs the buffer's Miller path to the hybrid neutralised and the interpolator's input capacitance made equal for both signs of a half, before the tanks are lifted.
+The VGA output node still peaks at 69 to 74 GHz, so the chain peaks at 74.6 GHz at slow_hot and 74.9 GHz at slow_cold, and the strongest state's gain falls 4.2 dB from 76 to 84 GHz at slow_cold. Its 10 pH primary cannot be drawn coupled to a 150 pH secondary. The fix splits each VGA into two half-arrays with their own primaries and redraws vga_pair. The interpolator's base routing, the VGA arrays' dummy ring, the decoder's reset synchroniser, `make typical`'s progress report and a record with the coil loss following copper's temperature coefficient are not built yet either.
 
-The model's compression record (`make model-compression`, tt only) puts every calibrated state between -11.3 and -11.0 dBm of input 1 dB compression, but for the transistor compression bench's own state it gives -14.6 dBm against the transistors' -10.4 dBm. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. Its figures are therefore on the low side, and the row stays on the pending list.
+The model's band, mismatch and compression records in doc/ describe the first tuning and are not redone on this chain. The compression record is 4.2 dB pessimistic, and the model's VGA and interpolator transfers are read inside runs of the whole shifter rather than from stand-alone block benches.
 
-The crossed corners (`make crossed`, results in the design notes) left two block targets missed. The bias block's stage currents sit 12.4% off PTAT at ss, -40 C and 1.98 V and 11.7% with fast passives and slow HBTs, against its 10% target. No binding row is judged at the crossings.
-
-The varactor trim is adequate but has little to spare: the eight mismatch samples at tt took up to six of the seven steps between the banks, and the model's mismatch estimate finds a few parts that use all seven.
+The bias block's buffer replica stays diode-connected, so the buffer current moves by about 2% against the VGA's at the supply extremes. The varactor trim span has 0.24 degrees over the project's 12 degree row at slow_hot. At three crossed corners the hybrid's I to Q phase leaves its 87 to 93 degree block target by up to 0.41 degrees (`make crossed`, results in the design notes).

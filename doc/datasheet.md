@@ -115,30 +115,30 @@ The model bench calibrates on the model at the corner's own supply and temperatu
 
 ## Results
 
-Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 675d15e) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V and then evaluated at the corner.
+Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 3eeec93) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V.
 
 | figure | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
 | states in order, decoder acting | 16 | 16 | 16 | 16 | 16 | extracted |
-| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | 0.57 | 0.50 | 0.46 | extracted |
-| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.42 to 0.82 | | | | extracted |
-| phase rms, worst over 76 to 84 GHz (deg) | 6 | 1.26 | 0.96 | 2.80 | 1.07 | extracted |
-| gain rms at 80 GHz (dB) | 1 | 0.09 | 0.13 | 0.15 | 0.10 | extracted |
-| mean gain at 80 GHz (dB) | 0 or more | 13.9 | 3.3 | 21.5 | 9.0 | extracted |
-| worst S11, 76 to 84 GHz (dB) | -8 | -22.6 | -24.4 | -20.5 | -24.3 | extracted |
-| noise figure, highest-gain state (dB) | 16 | 11.6 | 17.5, missed | 8.4 | 13.3 | extracted |
-| supply power (mW) | 60 (tt) | 53.4 | | | | extracted |
-| largest HBT VCE at 1.98 V, -15 dBm (V) | 1.6 | 1.22 | 1.26 | 1.54 | 1.17 | extracted |
-| ring-down after a kick (dB) | -40 | -75.2 | -75.3 | -75.2 | -75.7 | extracted |
-| input 1 dB compression, highest-gain state (dBm) | -15 (tt) | -10.4 | | | | extracted |
-| state phase, model against transistors, rms (deg) | 1.5 | 0.10 | 0.07 | 0.08 | | model and extracted |
-| noise figure, model (dB) | | 11.0 | 17.6 | 7.9 | | model |
-| varactor trim span (deg) | 12 | 14.2 | 14.1 | 13.3 | 14.9 | model, from front-end runs |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.66 | | | | extracted |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.48 to 0.89 | | | | extracted |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 2.10 | 1.51 | 3.73 | 2.07 | extracted |
+| gain rms at 80 GHz (dB) | 1 | 0.08 | 0.12 | 0.17 | 0.11 | extracted |
+| mean gain at 80 GHz (dB) | 0 or more | 17.3 | 7.7 | 19.6 | 7.8 | extracted |
+| worst S11, 76 to 84 GHz (dB) | -8 | -20.9 | -23.2 | -19.2 | -22.5 | extracted |
+| noise figure, highest-gain state (dB) | 16 | 11.58 | 15.01 | 8.93 | 12.68 | extracted |
+| supply power (mW) | 60 (tt) | 54.1 | | | | extracted |
+| largest HBT VCE at 1.98 V, -15 dBm, worst of 76, 80 and 84 GHz (V) | 1.6 | 1.437 | 1.268 | 1.528 | 1.183 | extracted |
+| ring-down after a kick, vdd through 1 nH (dB) | -40 | -68.6 | -77.7 | -62.6 | -72.6 | extracted |
+| input 1 dB compression, highest-gain state (dBm) | -15 (tt) | -14.5 | | | | extracted |
+| state phase, model against transistors, rms (deg) | 1.5 | 0.16 | 0.09 | 0.16 | | model and extracted |
+| noise figure, model against .noise in the model bench (dB) | | 10.5 against 11.0 | 14.8 against 15.2 | 9.0 against 9.7 | | model |
+| varactor trim span (deg) | 12 | 13.5 | 12.2 | 15.3 | 13.9 | model, from front-end runs |
 | decoder setup and hold slack, 5% derate (ns) | 0 or more | 13.81 setup (slow corner), 0.066 hold (fast corner) | | | | routed decoder |
 
-The noise figure at slow_hot misses the specification. The chain's tanks sit below the band, lowest at slow_hot, so its gain falls by about 6 dB from 76 to 84 GHz (plot below). Lifting them brought the noise figure to 15.6 dB in side runs but cost the trim span and the interpolator's sign balance at fast_cold, so the design keeps its first tuning.
+The noise figure at slow_hot rises from 14.5 dB at 76 GHz to 16.4 dB at 84 GHz, because the VGA output node still peaks at 69 to 74 GHz over the corners while the buffer and interpolator tanks now sit on the band. The input compression is lower than on the first tuning (-10.4 dBm), because the cascode buffers and the centred tanks give about 3 dB more gain at tt.
 
-The plots were drawn by `make plots` at commit 630c3c8, from one shifter run at each corner with the same circuits as the CI run. The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
+The plots were drawn by `python3 -m gibrot.plots` from the shifter records of the same CI run (the records that `make plots` makes on its own runs). The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
 
 ![state phase error and gain](state_phase_gain.png)
 
