@@ -32,7 +32,7 @@ xwidlar_feed widlar_base core_mirror vdd vdd sg13_hv_pmos w=80u l=2u ng=2   $ Wi
 xoffset_sink level iref gnd gnd sg13_hv_nmos w=58u l=1u   $ about 75 uA flat out of level, zeroes the slope current at 27 C
 
 * core diode and its copy
-xcore_q core_in core_in gnd gnd npn13G2 Nx=1   $ about 53 uA at 27 C, 27 uA at -40 C, 85 uA at 125 C
+xcore_q core_in core_in gnd gnd npn13G2 Nx=1   $ about 53 uA at 27 C, following the law over temperature
 xcore_copy sum core_in gnd gnd npn13G2 Nx=1   $ same device, copies the core current to the output mirror
 
 * Widlar cell, flat feed, so its current is DeltaVBE/R with a weak log term

@@ -96,7 +96,7 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3eeec93 (2026-12-20), made as CI makes it: `git clone` of the project with a read-only copy of the shared folder beside it, an empty HOME, CI=true and no standard input, under `/usr/bin/time -v`. The commits after it change only the documents and the project's own rows of the pending list, which no figure depends on. The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,668 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, all four planted faults caught, lock compared with the shared folder), on signoff/vga_pair.toml and on signoff/interp.toml. 210 known-answer tests passed.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 3eeec93 (2026-12-20), made as CI makes it: `git clone` of the project with a read-only copy of the shared folder beside it, an empty HOME, CI=true and no standard input, under `/usr/bin/time -v`. The commits after it change only the documents, one comment in the bias netlist and the project's own rows of the pending list, which no figure depends on. The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,668 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, all four planted faults caught, lock compared with the shared folder), on signoff/vga_pair.toml and on signoff/interp.toml. 210 known-answer tests passed.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
