@@ -96,7 +96,7 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 3eeec93 (2026-12-20), made as CI makes it: `git clone` of the project with a read-only copy of the shared folder beside it, an empty HOME, CI=true and no standard input, under `/usr/bin/time -v`. The commits after it change only the documents, one comment in the bias netlist and the project's own rows of the pending list, which no figure depends on. The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,668 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, all four planted faults caught, lock compared with the shared folder), on signoff/vga_pair.toml and on signoff/interp.toml. 210 known-answer tests passed.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit e4a9449 (2026-12-20, `git clone . /tmp/clean && cd /tmp/clean && /usr/bin/time -v bash .ci/run`, with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,430 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 210 known-answer tests passed. Nothing sat beside that clone, so signoff's lock comparison had nothing to compare there; the run of 3eeec93 just before it, with a read-only copy of the shared folder beside the clone, passed the lock comparison and gave the same figures to every digit that signoff records. The commits after e4a9449 change only the documents and the pending list's wording.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
@@ -162,7 +162,7 @@ On the extracted VGA the phase over codes 1 to 31 spreads by 59 to 79 degrees ov
 
 ### CPU time
 
-The run took 147 core-minutes of CPU (8,762 s user and 81 s system, from `/usr/bin/time`), over the budget of 120, so a 2-core machine would need about 74 minutes. The landed core before this retune took 61. The bias law made every operating point of the whole shifter about four times as costly to find (about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91), and the twelve shifter runs, each about 250 analyses, take most of the time. The swing bench's three tones add about 8 core-minutes. KLU cut the shifter's time by more than half but lost operating points that the sparse solver finds, at two corners and five of the eight mismatch samples, so it was taken out again. The design notes record both attempts. The CPU time stays on the pending list.
+The run took 133 core-minutes of CPU (7,899 s user and 75 s system, from `/usr/bin/time`), over the budget of 120, so a 2-core machine would need about 67 minutes. The run of 3eeec93 took 147 and that of 3a00013, while side runs shared the machine, 175. The landed core before this retune took 61. The bias law made every operating point of the whole shifter about four times as costly to find (about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91), and the twelve shifter runs, each about 250 analyses, take most of the time. The swing bench's three tones add about 8 core-minutes. KLU cut the shifter's time by more than half but lost operating points that the sparse solver finds, at two corners and five of the eight mismatch samples, so it was taken out again. The design notes record both attempts. The CPU time stays on the pending list.
 
 ## Open items
 

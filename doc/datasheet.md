@@ -115,7 +115,7 @@ The model bench calibrates on the model at the corner's own supply and temperatu
 
 ## Results
 
-Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 3eeec93) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V.
+Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit e4a9449, with the same figures as the run of 3eeec93) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V.
 
 | figure | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
@@ -138,7 +138,7 @@ Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a 
 
 The noise figure at slow_hot rises from 14.5 dB at 76 GHz to 16.4 dB at 84 GHz, because the VGA output node still peaks at 69 to 74 GHz over the corners while the buffer and interpolator tanks now sit on the band. The input compression is lower than on the first tuning (-10.4 dBm), because the cascode buffers and the centred tanks give about 3 dB more gain at tt.
 
-The plots were drawn by `python3 -m gibrot.plots` from the shifter records of the same CI run (the records that `make plots` makes on its own runs). The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
+The plots were drawn by `python3 -m gibrot.plots` from the shifter records of the CI run of 3eeec93, whose figures e4a9449 repeated (the records that `make plots` makes on its own runs). The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
 
 ![state phase error and gain](state_phase_gain.png)
 

@@ -328,6 +328,6 @@ The drawn lines that end on block ports (12, 34, 40 and 26 pH) are wires, not co
 The hybrid's I to Q phase now leaves its 87 to 93 degree block target at three crossings by up to 0.41 degrees, because it was centred on the project's four corners (87.3 to 92.6 degrees), where the cascode buffer's smaller input capacitance widened the spread. Calibration at 27 C takes out the tt skew, and what is left at a crossing is the change from 27 C, which the band rows judge at the project's corners only. The bias law now holds at every crossing, where the PTAT core missed at two.
 
 ## CPU time after the bias law
-The clean-clone CI run of 3a00013, the first with the bias law, took 175 core-minutes against the budget of 120, where the landed core had taken 61, while side runs shared the machine. The run of 3eeec93, with the same benches on a quiet machine, took 147. A shifter run at tt alone took 459 s of CPU against about 110 s before, and the twelve shifter runs took about 81 of the 175 minutes. Every operating point of the whole shifter now needs about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91, and the fixed gmin ladder no longer converges at all: its last step ends in NaN in the HBT self-heating function. The bias block alone converges in 72 iterations, and removing single parts of the new core, degenerating its diode and copy, or adding nodesets on its nodes moved the count between 200 and 450 without a pattern, so no single part of the core was found to blame.
+The clean-clone CI run of 3a00013, the first with the bias law, took 175 core-minutes against the budget of 120, where the landed core had taken 61, while side runs shared the machine. The runs of 3eeec93 and e4a9449, with the same benches on a quiet machine, took 147 and 133. A shifter run at tt alone took 459 s of CPU against about 110 s before, and the twelve shifter runs took about 81 of the 175 minutes. Every operating point of the whole shifter now needs about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91, and the fixed gmin ladder no longer converges at all: its last step ends in NaN in the HBT self-heating function. The bias block alone converges in 72 iterations, and removing single parts of the new core, degenerating its diode and copy, or adding nodesets on its nodes moved the count between 200 and 450 without a pattern, so no single part of the core was found to blame.
 
 KLU was tried next. It solved the whole shifter's operating point in about 40% less time an analysis (about 230 iterations), and with .noise switched back to the sparse solver, which ngspice needs for it, a shifter run at tt took 191 s with the same figures to five digits. The clean-clone CI run with KLU (fbe7e47) failed, because KLU found no operating point in the first analysis at slow_hot and slow_cold, in five of the eight mismatch samples, in the stability deck at slow_hot and in the function run's AC at slow_cold, where the sparse solver had found one in every run. Going on with the sparse solver in the same session after such a failure did not help: its dynamic gmin stepping, true gmin stepping and source stepping then failed too at slow_hot, where a fresh session finds the point. KLU was therefore taken out again (the benches are those of 3a00013), and the CPU time stays over its budget, on the pending list. Reloading the circuit into a fresh session after a KLU failure would need the mismatch draw of a sample to survive the reload, which was not checked. Starting the swing bench's first window at 0.6 ns instead of 1.0 ns would have saved about a sixth of its time, but at fast_cold it read the 80 GHz quad VCE 2.3 mV low (1.5259 against 1.5282 V), so the swing keeps its settling time.
