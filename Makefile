@@ -17,7 +17,7 @@ MADE_BY = at commit $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- . 
 ft-density:
 	cd $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models && ngspice -b $(CURDIR)/benches/ft_density.sp
 
-.PHONY: ft-density typical test decks check-decks cases check-cases decoder flow pytest signoff packages crossed layout pictures plots model-band model-mismatch model-compression
+.PHONY: ft-density typical test decks check-decks cases check-cases decoder flow pytest signoff packages crossed layout pictures plots model-band model-mismatch model-compression state-noise
 
 # Install the pinned Python packages, a quick no-op when they are there
 packages:
@@ -122,6 +122,21 @@ model-band: packages layout
 	done; \
 	cp build/records/model_band.md doc/model_band.md; \
 	if [ -n "$$failed" ]; then echo "model-band: failed corners:$$failed"; exit 1; fi
+
+# Noise figure at 80 GHz of every state at every corner, each part calibrated
+# as the shifter bench does. Outside CI; the result, failed corners included,
+# goes to doc/state_noise.md.
+state-noise: packages layout
+	@mkdir -p build/records
+	@failed=""; \
+	for corner in $(MODEL_CORNERS); do \
+		echo "state-noise: $$corner"; \
+		rm -rf build/records/state_noise_$$corner; \
+		signoff sim $(RECORDS) state_noise --corner $$corner --out build/records/state_noise_$$corner || failed="$$failed --failed $$corner"; \
+	done; \
+	$(PYTHON) -m gibrot.state_noise --output doc/state_noise.md $$failed \
+		--note "Made by make state-noise $(MADE_BY). vga_pair and interp are simulated from their extracted layouts." \
+		$(foreach corner,$(MODEL_CORNERS),$(corner)=build/records/state_noise_$(corner)/spec/state_noise/$(corner)/command.log)
 
 # Calibrated phase error of 1000 parts drawn from the spread of the model over
 # the fixed-seed mismatch samples at tt. Outside CI; the result goes to

@@ -174,8 +174,10 @@ class Bench:
         """Noise figure of one state at each frequency of the band."""
         output, _ = self.ac(row, vi, vq, freqs)
         self.analyse(f"noise v(outp,outn) vsource lin {len(freqs)} {freqs[0]} {freqs[-1]}")
-        # step back from the integrated noise to the spectrum
-        self.session.command("setplot previous")
+        # Step back from the integrated noise to the spectrum. A single frequency
+        # gets no integrated noise plot, so the spectrum is then the current one.
+        if len(freqs) > 1:
+            self.session.command("setplot previous")
         density = self.session.vector("onoise_spectrum") ** 2
         if len(density) != len(freqs):
             raise SpiceError(f"noise gave {len(density)} points for {len(freqs)} frequencies")
@@ -332,42 +334,86 @@ def tuning(bench, calibrated, strongest, band_response, folder, log):
     return figures
 
 
+def calibrated_bench(folder, corner, log):
+    """The bench with its rppd noise checked and its table calibrated at 27 C and 1.8 V."""
+    bench = Bench(folder)
+    ratio = bench.resistor_noise_ratio()
+    log(f"rppd noise against 4kTR: {ratio:.3f}")
+    if not 0.9 < ratio < 1.1:
+        raise SystemExit(f"shifter bench: rppd noise is {ratio:.3f} of 4kTR, so noise figures would be wrong")
+
+    # calibrate at 27 C and 1.8 V
+    log(f"calibrating at corner {corner} process, {CAL_TEMP:g} C, {CAL_VDD} V")
+    bench.condition(CAL_VDD, CAL_VDDD, CAL_TEMP)
+    calibrated, _ = calibrate.calibrate(bench.output, log)
+    with open(os.path.join(folder, "table.txt"), "w") as record:
+        record.write(f"vi {calibrated.vi} vq {calibrated.vq}\n")
+        for state, row in enumerate(calibrated.rows):
+            record.write(f"{state} {row.i_code} {row.q_code} {row.i_neg} {row.q_neg}\n")
+    return bench, calibrated
+
+
+def state_noise(bench, calibrated, log):
+    """Noise figure at 80 GHz of every calibrated state, and the row's own figure."""
+    figures, _, _, _ = evaluate(bench, calibrated, log)
+
+    # pick the highest-gain state as the row does
+    gains = [figures[f"gain_state{state}_db"] for state in range(table.STATES)]
+    strongest = int(np.argmax(gains))
+
+    # take each state's noise figure
+    noise = []
+    for state, row in enumerate(calibrated.rows):
+        noise.append(bench.noise_figure(row, calibrated.vi, calibrated.vq))
+        log(f"  state {state}: noise figure {noise[-1]:.3f} dB, gain {gains[state]:.2f} dB")
+    worst = int(np.argmax(noise))
+
+    found = {f"nf_state{state}_db": value for state, value in enumerate(noise)}
+    found.update({
+        "nf_worst_db": noise[worst],
+        "nf_worst_state": worst,
+        "nf_strongest_db": noise[strongest],
+        "nf_strongest_state": strongest,
+        "nf_row_db": figures["nf_db"],
+    })
+    return found
+
+
 def main():
     folder = environment("SIGNOFF_DIR")
     corner = environment("SIGNOFF_CORNER")
     vdd, temp = float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_TEMP"))
     vddd = float(environment("SIGNOFF_VDDD"))
+    every_state = sys.argv[1:] == ["state-noise"]
+    if sys.argv[1:] and not every_state:
+        raise SystemExit(f"shifter bench: unknown arguments {' '.join(sys.argv[1:])}; give none or state-noise")
 
     def log(text):
         print(text, file=sys.stderr, flush=True)
 
     try:
-        bench = Bench(folder)
-        ratio = bench.resistor_noise_ratio()
-        log(f"rppd noise against 4kTR: {ratio:.3f}")
-        if not 0.9 < ratio < 1.1:
-            raise SystemExit(f"shifter bench: rppd noise is {ratio:.3f} of 4kTR, so noise figures would be wrong")
+        bench, calibrated = calibrated_bench(folder, corner, log)
 
-        # calibrate at 27 C and 1.8 V
-        log(f"calibrating at corner {corner} process, {CAL_TEMP:g} C, {CAL_VDD} V")
-        bench.condition(CAL_VDD, CAL_VDDD, CAL_TEMP)
-        calibrated, _ = calibrate.calibrate(bench.output, log)
-        with open(os.path.join(folder, "table.txt"), "w") as record:
-            record.write(f"vi {calibrated.vi} vq {calibrated.vq}\n")
-            for state, row in enumerate(calibrated.rows):
-                record.write(f"{state} {row.i_code} {row.q_code} {row.i_neg} {row.q_neg}\n")
+        # take every state's noise figure at the corner
+        if every_state:
+            log(f"taking every state's noise figure at {vdd} V, {temp:g} C")
+            bench.condition(vdd, vddd, temp)
+            figures = state_noise(bench, calibrated, log)
+            figures["analyses"] = bench.runs
+            figures["cpu_s"] = time.process_time()
+            log(f"{bench.runs} analyses, {figures['cpu_s']:.1f} s of CPU")
+        else:
+            # evaluate at the corner
+            log(f"evaluating at {vdd} V, {temp:g} C")
+            bench.condition(vdd, vddd, temp)
+            figures, _, strongest, band_response = evaluate(bench, calibrated, log, os.path.join(folder, "band.txt"))
 
-        # evaluate at the corner
-        log(f"evaluating at {vdd} V, {temp:g} C")
-        bench.condition(vdd, vddd, temp)
-        figures, _, strongest, band_response = evaluate(bench, calibrated, log, os.path.join(folder, "band.txt"))
-
-        # place the tanks and share out the noise
-        log("sweeping the strongest state from 60 to 100 GHz")
-        figures.update(tuning(bench, calibrated, strongest, band_response, folder, log))
-        ladder = "fixed" if bench.ladder == FIXED_LADDER else "dynamic"
-        log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks")
-        figures["analyses"] = bench.runs
+            # place the tanks and share out the noise
+            log("sweeping the strongest state from 60 to 100 GHz")
+            figures.update(tuning(bench, calibrated, strongest, band_response, folder, log))
+            ladder = "fixed" if bench.ladder == FIXED_LADDER else "dynamic"
+            log(f"{bench.runs} analyses, {ladder} gmin stepping, {bench.fallbacks} fallbacks")
+            figures["analyses"] = bench.runs
     except (SpiceError, measure.MeasureError, calibrate.CalibrationError, breakdown.BreakdownError) as error:
         raise SystemExit(f"shifter bench: {error}")
     for name, value in figures.items():

@@ -86,6 +86,8 @@ make model-mismatch
 
 `make ft-density` prints the collector current of peak fT of one npn13G2 with the slow HBT models at 125 C and 27 C, against which the stage current densities of the bias law are checked in the design notes. `make model-compression` gives the model's input 1 dB compression of every state at tt from two stepped-tone block runs, beside the transistor compression bench, in the model records in doc/.
 
+`make state-noise` gives the noise figure at 80 GHz of every state at every corner, each part calibrated as the shifter bench does, so that the worst state's figure stands beside the noise row's highest-gain state. Its result is the state noise record in doc/.
+
 `make typical`, `make test`, `make plots`, `make crossed` and the model targets install the pinned Python packages of requirements.txt first. All of them need `signoff`, the project's sign-off command, on the PATH, with ngspice 45 and its shared library and Icarus bridge (ivlng), Icarus Verilog 13, Yosys, OpenROAD with the stock OpenROAD-flow-scripts under `$FLOW_HOME`, Magic and KLayout, and the IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is a tool the project needs and does not contain. Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that all that failed is on the pending list in signoff/pending.
 
 | configuration | kind | what it judges |
