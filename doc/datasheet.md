@@ -138,7 +138,7 @@ Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a 
 
 The noise figure at slow_hot rises from 14.5 dB at 76 GHz to 16.4 dB at 84 GHz, because the VGA output node still peaks at 69 to 74 GHz over the corners while the buffer and interpolator tanks now sit on the band. The input compression is lower than on the first tuning (-10.4 dBm), because the cascode buffers and the centred tanks give about 3 dB more gain at tt.
 
-The noise row judges the highest-gain state only, and some other states are noisier. At 80 GHz the worst state's noise figure is WORST-TT dB at tt, WORST-SLOW-HOT dB at slow_hot, WORST-FAST-COLD dB at fast_cold and WORST-SLOW-COLD dB at slow_cold, beside the highest-gain state's 11.58, 15.01, 8.93 and 12.68 dB in the table above. The state noise record in doc/ gives every state's figure at each corner, with each part calibrated as for the noise row. You make it again with `make state-noise`, which takes about 10 CPU-minutes a corner.
+The noise row judges the highest-gain state only, and some other states are noisier. At 80 GHz the worst state's noise figure is WORST-TT dB at tt, WORST-SLOW-HOT dB at slow_hot, WORST-FAST-COLD dB at fast_cold and WORST-SLOW-COLD dB at slow_cold, beside the highest-gain state's 11.58, 15.01, 8.93 and 12.68 dB in the table above. The state noise record in doc/ gives every state's figure at each corner, with each part calibrated as for the noise row. You make it again with `make state-noise`, which runs the four corners one after another. Its run at tt takes about 7 CPU-minutes.
 
 The plots were drawn by `python3 -m gibrot.plots` from the shifter records of the CI run of 3eeec93, whose figures e4a9449 repeated (the records that `make plots` makes on its own runs). The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
 
