@@ -171,9 +171,13 @@ if abs(err_tail) gt err
   let err = abs(err_tail)
 end
 
-* stage total: two buffers, 62 VGA units, four interpolator devices and the
-* bias block itself; at tt it is the 27 C current that sets the typical power
-let stage_total = 2*i_buf + 62*i_vga + 4*i_int + i_bias
+* stage total from every meter
+* Each buffer, VGA array and interpolator device has its own draw under
+* mismatch, so none of them stands for another.
+let buffer_total = -i(vbuf_supply_i) - i(vbuf_supply_q)
+let vga_total = -i(vvga_cascode_i) - i(vvga_cascode_q)
+let interp_total = i(vint_meter_i_pos) + i(vint_meter_i_neg) + i(vint_meter_q_pos) + i(vint_meter_q_neg)
+let stage_total = buffer_total + vga_total + interp_total + i_bias
 
 let law_pct = 100*law
 let i_buf_ma = i_buf*1e3
@@ -182,6 +186,9 @@ let i_vga_unit_ua = i_vga*1e6
 let i_int_side_ma = i_int*1e3
 let i_tail_ua = i_tail*1e6
 let bias_current_ma = i_bias*1e3
+let buffer_total_ma = buffer_total*1e3
+let vga_total_ma = vga_total*1e3
+let interp_total_ma = interp_total*1e3
 let stage_total_ma = stage_total*1e3
 let buf_vce_v = v(xbuf_i.fold)
 let law_error_pct = err
@@ -197,6 +204,9 @@ echo "err_int_pct = $&err_int"
 echo "err_tail_pct = $&err_tail"
 echo "buf_vce_v = $&buf_vce_v"
 echo "bias_current_ma = $&bias_current_ma"
+echo "buffer_total_ma = $&buffer_total_ma"
+echo "vga_total_ma = $&vga_total_ma"
+echo "interp_total_ma = $&interp_total_ma"
 echo "stage_total_ma = $&stage_total_ma"
 echo "law_error_pct = $&law_error_pct"
 .endc

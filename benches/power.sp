@@ -22,7 +22,7 @@ xlogic l_ic0 l_ic1 l_ic2 l_ic3 l_ic4 l_qc0 l_qc1 l_qc2 l_qc3 l_qc4 l_ineg l_qneg
 save all @q.xbench.xdut.xbuf_i.xamp.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp.qnpn13g2[ic]
 save @q.xbench.xdut.xinterp.xi_pos.qnpn13g2[ic] @q.xbench.xdut.xinterp.xi_neg.qnpn13g2[ic]
 save @q.xbench.xdut.xinterp.xq_pos.qnpn13g2[ic] @q.xbench.xdut.xinterp.xq_neg.qnpn13g2[ic]
-tran 2n 2u 0 2n
+tran 2n 2u 0 2n uic
 let last = length(time) - 1
 
 * supply power of the IP, load transconductor excluded

@@ -12,7 +12,7 @@ LAW_STEEPNESS = 1.75
 # law, and the part that does not (the reference, the twelve 100 uA bit sinks
 # and the bias block's flat feeds).
 STAGES_DESIGN = {"buf_i": (4.5, 0.0), "buf_q": (4.5, 0.0), "vga": (9.0, 0.0), "interp": (8.0, 0.0),
-                 "bias_bits": (2.3, 1.45)}
+                 "bias_bits": (3.6, 1.45)}
 
 
 def law(temp, steepness=LAW_STEEPNESS):
