@@ -19,7 +19,8 @@ xbench source port rfin outp outn vdd vddd vcc iref
 xlogic l_ic0 l_ic1 l_ic2 l_ic3 l_ic4 l_qc0 l_qc1 l_qc2 l_qc3 l_qc4 l_ineg l_qneg l_vi0 l_vi1 l_vi2 l_vq0 l_vq1 l_vq2 logic_levels
 
 .control
-save all @q.xbench.xdut.xbuf_i.xamp.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp.qnpn13g2[ic]
+save all @q.xbench.xdut.xbuf_i.xamp0.qnpn13g2[ic] @q.xbench.xdut.xbuf_i.xamp1.qnpn13g2[ic] @q.xbench.xdut.xbuf_i.xamp2.qnpn13g2[ic] @q.xbench.xdut.xbuf_i.xamp3.qnpn13g2[ic] @q.xbench.xdut.xbuf_i.xamp4.qnpn13g2[ic] @q.xbench.xdut.xbuf_i.xamp5.qnpn13g2[ic]
+save @q.xbench.xdut.xbuf_q.xamp0.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp1.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp2.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp3.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp4.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp5.qnpn13g2[ic]
 save @q.xbench.xdut.xinterp.xi_pos.qnpn13g2[ic] @q.xbench.xdut.xinterp.xi_neg.qnpn13g2[ic]
 save @q.xbench.xdut.xinterp.xq_pos.qnpn13g2[ic] @q.xbench.xdut.xinterp.xq_neg.qnpn13g2[ic]
 tran 2n 2u 0 2n uic
@@ -32,8 +33,8 @@ let supply_mw = 1000 * (v(vdd)[last] * i_vdd + v(vddd)[last] * i_vddd)
 echo "supply_mw = $&supply_mw"
 
 * stage currents from the grounded-emitter devices
-let buf_i = @q.xbench.xdut.xbuf_i.xamp.qnpn13g2[ic][last]
-let buf_q = @q.xbench.xdut.xbuf_q.xamp.qnpn13g2[ic][last]
+let buf_i = @q.xbench.xdut.xbuf_i.xamp0.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_i.xamp1.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_i.xamp2.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_i.xamp3.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_i.xamp4.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_i.xamp5.qnpn13g2[ic][last]
+let buf_q = @q.xbench.xdut.xbuf_q.xamp0.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_q.xamp1.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_q.xamp2.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_q.xamp3.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_q.xamp4.qnpn13g2[ic][last] + @q.xbench.xdut.xbuf_q.xamp5.qnpn13g2[ic][last]
 let interp = @q.xbench.xdut.xinterp.xi_pos.qnpn13g2[ic][last] + @q.xbench.xdut.xinterp.xi_neg.qnpn13g2[ic][last]
 let interp = interp + @q.xbench.xdut.xinterp.xq_pos.qnpn13g2[ic][last] + @q.xbench.xdut.xinterp.xq_neg.qnpn13g2[ic][last]
 

@@ -118,10 +118,10 @@ xsum_diode sum sum vdd vdd sg13_hv_pmos w=122u l=1u ng=4   $ unit of the output 
 * buffer replica, two units
 * Each replica base sits behind a resistor that makes up for the base current
 * the stages draw from the output node and for the drop in their 270 ohm feeds.
-xbuf_source vb_buf sum vdd vdd sg13_hv_pmos w=3384u l=1u ng=112   $ 1.5 mA at 27 C, two units at the stage density, 1% over the law at tt against the ss corners
+xbuf_source vb_buf sum vdd vdd sg13_hv_pmos w=3465u l=1u ng=115   $ 1.55 mA at 27 C, two units at the stage density, 1% over the law at tt against the ss corners
 xbuf_replica0 vb_buf buf_base gnd gnd npn13G2 Nx=1
 xbuf_replica1 vb_buf buf_base gnd gnd npn13G2 Nx=1
-xbuf_comp vb_buf buf_base gnd rppd w=1u l=3.75u   $ 1 kohm, two Nx=6 stages on two units
+xbuf_comp vb_buf buf_base gnd rppd w=1u l=3.75u   $ 1 kohm, two stages of six units on two units
 xbuf_decap vb_buf gnd cap_cmim w=30u l=30u   $ 1.35 pF
 
 * VGA replica, six units

@@ -11,14 +11,27 @@ xcouple in base cap_cmim w=23u l=23u   $ 0.8 pF, under 3 ohm at 80 GHz
 xbias vb base gnd rppd w=2u l=1.8u b=0   $ 270 ohm, about 1.3 mV of base-current drop
 cw_base base gnd 3f
 
-* gain device
-xamp fold base gnd gnd npn13G2 Nx=6   $ 4.5 mA at the vb_buf reference density, sized for noise at slow_hot
+* gain device, six units
+* The kit draws each npn13G2 instance's area with 10% sigma whatever its Nx,
+* so six separate units carry about 4%. A single Nx=6 device set the I to Q
+* skew that the trim must take up, through its current and its capacitance.
+xamp0 fold base gnd gnd npn13G2 Nx=1   $ 0.76 mA each at the vb_buf reference density, six sized for noise at slow_hot
+xamp1 fold base gnd gnd npn13G2 Nx=1
+xamp2 fold base gnd gnd npn13G2 Nx=1
+xamp3 fold base gnd gnd npn13G2 Nx=1
+xamp4 fold base gnd gnd npn13G2 Nx=1
+xamp5 fold base gnd gnd npn13G2 Nx=1
 cw_fold fold gnd 2f
 
 * cascode
 * The common-base device holds the gain device's collector still, so the load
 * tank no longer reaches the hybrid through the base-collector capacitance.
-xcascode out cascode_base fold gnd npn13G2 Nx=6   $ same density as the gain device
+xcascode0 out cascode_base fold gnd npn13G2 Nx=1   $ six units, same density as the gain device
+xcascode1 out cascode_base fold gnd npn13G2 Nx=1
+xcascode2 out cascode_base fold gnd npn13G2 Nx=1
+xcascode3 out cascode_base fold gnd npn13G2 Nx=1
+xcascode4 out cascode_base fold gnd npn13G2 Nx=1
+xcascode5 out cascode_base fold gnd npn13G2 Nx=1
 xcascode_feed vdd cascode_base gnd rppd w=1u l=1u b=0   $ about 330 ohm, under 10 mV of base-current drop hot
 xcascode_bypass cascode_base gnd cap_cmim w=26u l=26u   $ 1 pF, 2 ohm at 80 GHz
 

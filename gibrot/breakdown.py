@@ -21,8 +21,8 @@ SHIFTER_BLOCKS = [
 
 # buffer parts by role
 BUFFER_ROLES = [
-    (r"xamp$", "gain device"),
-    (r"xcascode$", "cascode"),
+    (r"xamp\d*$", "gain device"),
+    (r"xcascode\d*$", "cascode"),
     (r"x(load|bias|couple|cascode_feed|cascode_bypass|supply_feed|decouple)$", "coil, feeds and caps"),
 ]
 
