@@ -6,11 +6,11 @@
 * Coupled windings
 * Take I from the coupled port and Q from the through port, so that I leads Q
 * by 90 degrees. The through port lags the coupled port in this hybrid.
-xwinding rfin outq outi isolated xfmr lp=119p ls=119p k=0.67   $ 3 dB split at 80 GHz into the buffer loads
+xwinding rfin outq outi isolated xfmr lp=112p ls=112p k=0.67   $ 3 dB split at 80 GHz into the buffer loads and the widened trim banks
 
 * Coupling caps
-xcouple_in rfin outi cap_cmim w=3.53u l=3.53u   $ 19 fF, sets the I to Q phase with the cascode buffer load
-xcouple_out outq isolated cap_cmim w=6.1u l=6.1u   $ 57 fF, sets the I to Q amplitude
+xcouple_in rfin outi cap_cmim w=3.27u l=3.27u   $ 16 fF, sets the I to Q phase with the cascode buffer load
+xcouple_out outq isolated cap_cmim w=6u l=6u   $ 55 fF, sets the I to Q amplitude
 
 * Shunt caps
 * Leave outi and outq without a shunt cap. The buffer input and a mid-code
