@@ -252,3 +252,63 @@ The first extracted core was measured by side runs (stage transfers from 60 to 1
      - CI risk on a 2-core machine
      - Built: one stepped transient for the swing and two wide sweeps inside the shifter bench, no new bench. The budget is still missed, because the bias law made every operating point of the whole shifter about four times as costly, and the CPU time is on the pending list.
      - the CPU time of the CI run recorded in the README
+
+Review of the cascode chain and the bias law
+--------------------------------------------
+
+The landed chain with cascode buffers and the bias law was measured by runs beside CI: its calibrated tables rerun at four corners, the swing at 81, 82 and 83 GHz, a 300-sample mismatch run of the bias bench on this core and on the PTAT core before it, and a probe of the cost of the whole shifter's operating point (J1 to J4). The plan's answer to J1 was then read by one reviewer who had only the specification, the plan and the landed files (K1 to K5). The design notes hold the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - J1
+     - Under the kit's mismatch (10% area sigma on every npn13G2 instance, whatever its Nx) the stage total spread by 16.6% at tt over 300 bias-bench samples, and 79 of them would draw more than 60 mW. The eight tt samples of the whole shifter spread the mean gain from 13.2 to 18.8 dB. The I and Q VGA currents moved together, so the core and the replicas carried the error.
+     - degrades power and gain over a population
+     - Built: the Widlar pair from 8 and 32 separate units, the core diode and its copy from four units each on 8 VT of degeneration, 4 um wide resistors for every ratio of the law, degenerated PMOS feeds, two buffer replica units and six VGA replica units, and each buffer's gain and cascode devices as six separate units. The stage total now spreads by 4.3% over 300 samples.
+     - the project row bias_stage_spread (100 samples at tt, sigma over mean at most 0.06), the mean gains of the eight tt samples in the README
+   * - J2
+     - Every operating point of the whole shifter took about 310 Newton iterations at tt and 785 at slow_hot, and CI took 99 to 133 core-minutes.
+     - CI risk on a 2-core machine
+     - Built: the new core converges on the fixed gmin ladder at 27 C again, and the iterations per operating point fell at every corner (design notes). itl2=30 changed printed figures in the sixth digit and a DC path at iref cost 0.75% of the reference, so neither was kept.
+     - the CPU time of the CI run in the README, the iteration table in the design notes
+   * - J3
+     - The noise figure differs by state, and the row judges the highest-gain state only (15.25 against 15.01 dB at slow_hot on the landed chain).
+     - a user reads the best state's figure as the part's
+     - Built: make state-noise writes every state's noise figure at 80 GHz at each corner to the state noise record, and the datasheet gives the worst state's beside the row's.
+     - the state noise record
+   * - J4
+     - The trim span had 0.24 degrees over its 12 degree row at slow_hot, and mismatch moves the I to Q skew that the trim must take up.
+     - a part may run out of trim
+     - Built: with the new core, five of the eight tt samples chose a varactor code within one step of an end and two sat at both ends. Building each buffer's devices from units cut the front end's skew from 4.2 to 2.1 degrees sigma over eight samples, and three samples still sat within one step of an end, so the banks were widened by half with the hybrid retuned, and the trim span row was raised to 15 degrees.
+     - trim.trim_span_deg at every corner, the samples' codes in the design notes
+   * - K1
+     - Replicas of seven units each at their stage's density would add 11.3 mA, about 74 mW at tt.
+     - blocks the power row
+     - Built: two buffer replica units, six VGA units and one interpolator unit, with the typical power at 56.7 mW.
+     - power.supply_mw at tt
+   * - K2
+     - Emitter degeneration cannot take out the Widlar pair's error, whose DeltaVBE passes through the same resistors.
+     - blocks the spread row
+     - Built: 8 diode units against 32 output units at about 100 mV of DeltaVBE, about 1% of the Widlar current.
+     - the spread row
+   * - K3
+     - The bias bench's stage total was 2 i_buf + 62 i_vga + 4 i_int + i_bias, so under mismatch one buffer counted twice and one interpolator device four times.
+     - the spread row would judge the wrong figure
+     - Built: the stage total sums both buffers' supplies, both VGA arrays, the four interpolator devices and the bias block, each from its own meter.
+     - the bias bench, the spread row
+   * - K4
+     - One core draw feeds all 28 mA, so it adds linearly to the total, not in quadrature with the stage kinds.
+     - wrong target
+     - Built: the core's copy current spreads by 2.0% over 300 samples, and the row sits at 0.06.
+     - the spread row
+   * - K5
+     - Degenerating the core diode raises its top by I Re, so with the level unchanged every 27 C current falls by about 23%, and a falls to about 1.35.
+     - blocks the law row
+     - Built: the flat sink from the level is gone, and the level and slope resistors were solved for a = 1.75 with the slope current zero at 27 C. The law holds within 7.0% at the four corners and 5.2% at the four crossings.
+     - bias.law_error_pct at every corner and crossing (make crossed)

@@ -32,10 +32,10 @@ The decoder (rtl/decoder.sv, on sg13g2_stdcell at vddd) drives the 18 logic inpu
 |---|---|
 | hybrid | coupled-coil quadrature hybrid with an rppd termination at its isolated port |
 | varbank | 3-bit sg13_lv_nmos varactor bank, binary-weighted |
-| buffer | common-emitter npn13G2 stage at 4.5 mA under a common-base device, its load coil on a local node 10 ohm from vdd and decoupled by 2 pF |
+| buffer | common-emitter npn13G2 stage at 4.5 mA under a common-base device, each built from six separate Nx=1 units, its load coil on a local node 10 ohm from vdd and decoupled by 2 pF |
 | vga_pair | I and Q VGAs, 4.5 mA each, 31 unit slices each with their own steering pair and bypass, drawn |
 | interp | two Gilbert halves, 4 mA each, sharing the output transformer, with the collector damping, drawn |
-| bias | bias voltages for each stage whose currents follow I27 (1.75 T/T27 - 0.75), steeper than PTAT, from the fixed 100 uA reference, with no loop and no amplifier |
+| bias | bias voltages for each stage whose currents follow I27 (1.75 T/T27 - 0.75), steeper than PTAT, from the fixed 100 uA reference, with no loop and no amplifier; its core, Widlar cell and replicas are built from separate units, so that the kit's mismatch spreads the stage total by about 4% |
 | bitdrv | hv nMOS pair that steers a 100 uA sink into one of two base nodes |
 | mixer_gm | bench load: the mixer transconductor that the shifter drives, not part of the IP |
 | decoder | SystemVerilog: 198-bit serial table, phase register on strobe, 18 registered outputs, reset to the uncalibrated table |

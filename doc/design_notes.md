@@ -300,7 +300,7 @@ Each coil and transformer winding of the design, with the geometry it implies at
 
 | winding | inductance | geometry | drawn at Q = 10 |
 |---|---|---|---|
-| hybrid windings, each | 119 pH, k = 0.67 | one turn each, about 38 um across, stacked on TopMetal2 and TopMetal1 | yes |
+| hybrid windings, each | 112 pH, k = 0.67 | one turn each, about 36 um across, stacked on TopMetal2 and TopMetal1 | yes |
 | buffer load coil, each | 25 pH | one turn, about 8 um across | yes, the smallest coil of the design |
 | VGA transformer primary, each | 10 pH, k = 0.7 to the secondary | needs a turn about 3 um across inside a secondary of 150 pH | no: a 10 pH primary cannot couple at 0.7 into a 150 pH secondary in one footprint; moves with the VGA's redraw |
 | VGA transformer secondary, each | 150 pH, centre tap | one turn about 48 um across, or two turns about 20 um across | yes on its own |
@@ -331,3 +331,151 @@ The hybrid's I to Q phase now leaves its 87 to 93 degree block target at three c
 The clean-clone CI run of 3a00013, the first with the bias law, took 175 core-minutes against the budget of 120, where the landed core had taken 61, while side runs shared the machine. The runs of 3eeec93 and e4a9449, with the same benches on a quiet machine, took 147 and 133. A shifter run at tt alone took 459 s of CPU against about 110 s before, and the twelve shifter runs took about 81 of the 175 minutes. Every operating point of the whole shifter now needs about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91, and the fixed gmin ladder no longer converges at all: its last step ends in NaN in the HBT self-heating function. The bias block alone converges in 72 iterations, and removing single parts of the new core, degenerating its diode and copy, or adding nodesets on its nodes moved the count between 200 and 450 without a pattern, so no single part of the core was found to blame.
 
 KLU was tried next. It solved the whole shifter's operating point in about 40% less time an analysis (about 230 iterations), and with .noise switched back to the sparse solver, which ngspice needs for it, a shifter run at tt took 191 s with the same figures to five digits. The clean-clone CI run with KLU (fbe7e47) failed, because KLU found no operating point in the first analysis at slow_hot and slow_cold, in five of the eight mismatch samples, in the stability deck at slow_hot and in the function run's AC at slow_cold, where the sparse solver had found one in every run. Going on with the sparse solver in the same session after such a failure did not help: its dynamic gmin stepping, true gmin stepping and source stepping then failed too at slow_hot, where a fresh session finds the point. KLU was therefore taken out again (the benches are those of 3a00013), and the CPU time stays over its budget, on the pending list. Reloading the circuit into a fresh session after a KLU failure would need the mismatch draw of a sample to survive the reload, which was not checked. Starting the swing bench's first window at 0.6 ns instead of 1.0 ns would have saved about a sixth of its time, but at fast_cold it read the 80 GHz quad VCE 2.3 mV low (1.5259 against 1.5282 V), so the swing keeps its settling time.
+
+## Stage currents spread by the kit's mismatch
+The kit draws the area of every npn13G2 instance with 10% sigma whatever its Nx, so a VBE copy between two single instances carries about 14% in current. On the law core of 2065918 the core diode and its copy were single units, the Widlar pair was one Nx=1 against one Nx=8, each replica was one instance and each buffer device one Nx=6 instance. A 300-sample run of the bias bench at tt (`signoff sim signoff/gibrot.toml bias --corner tt --samples 300 --schematic`, the stage total summed from every device's own meter) gave the first column below. The second column is the same run on the present bias block and buffers.
+
+| current, sigma over mean | law core of 2065918 | present core |
+|---|---|---|
+| buffer I gain devices | 21.0% | 7.8% |
+| buffer Q gain devices | 20.7% | 7.9% |
+| VGA unit, mean of the 31 | 17.8% | 4.4% |
+| interpolator device | 21.3% | 14.3% |
+| both buffers | 19.8% | 7.3% |
+| both VGA arrays | 17.9% | 4.3% |
+| four interpolator devices | 19.7% | 11.4% |
+| bias block | 13.4% | 1.9% |
+| stage total | 16.6% (mean 29.3 mA) | 4.3% (mean 30.4 mA) |
+
+The present core keeps the law and its loop-free form and changes its parts:
+
+- The Widlar pair is 8 diode units against 32 output units, fed 53 uA, so DeltaVBE is about 100 mV and the 4% area error of the two groups moves the Widlar current by about 1%.
+- The core diode and its copy are four units each on 3.9 kohm of emitter degeneration (8 VT at 27 C), which divides their area error by nine.
+- The flat sink from the level is gone. With the core degenerated, its top sits at VBE + I Re, and the level and slope resistors were solved again for a = 1.75 with the slope current zero at 27 C (level 5.3 kohm, slope 2.5 kohm).
+- Every resistor that sets a ratio of the law is 4 um wide. The kit's rppd has a width error of 0.01 um, 1% of a 1 um resistor, and with 1 um resistors they carried about a third of the core's spread.
+- The PMOS feed mirror sits on 0.2 V of degeneration in 4 um rppd. The NMOS sink from iref is unchanged, because its reference device also sets the bit-driver tails.
+- The buffer replica is two units and the VGA replica six. The interpolator replica stays one unit, because each costs 1 mA and the typical power must stay at or under 57 mW.
+- Each buffer's gain and cascode devices are six separate Nx=1 units (next entry).
+
+Runs of the same bench with the kit's per-instance mismatch switched off on one group at a time, on an intermediate core with 1 um resistors (diagnosis only, 300 samples each), put the core's copy current spread of 2.4% about equally on the resistors, the Widlar units, the core and copy units and the MOS mirrors. The present core's copy current spreads by 2.0%. The floor of the stage total is now the devices that no plain mirror can average: the interpolator's single Nx=2 devices (drawn) and the one interpolator replica.
+
+The law at the eight conditions, from the bias bench (tt, slow_hot, fast_cold and slow_cold from `signoff sim signoff/gibrot.toml bias`, the crossings from `make crossed`):
+
+| condition | law | buffer (mA) | VGA unit (uA) | interpolator device (mA) | ntail (uA) | worst error (%) |
+|---|---|---|---|---|---|---|
+| tt | 100% | 4.55 | 147.0 | 2.05 | 100.8 | 2.7 |
+| slow_hot | 157% | 6.58 | 224.5 | 2.94 | 99.3 | 7.0 |
+| fast_cold | 61% | 2.73 | 85.1 | 1.24 | 102.7 | 3.8 |
+| slow_cold | 61% | 2.59 | 84.7 | 1.16 | 94.8 | 5.5 |
+| ss, -40 C, 1.98 V | 61% | 2.87 | 91.7 | 1.29 | 100.3 | 6.2 |
+| ff, 125 C, 1.62 V | 157% | 7.39 | 239.0 | 3.33 | 102.9 | 5.9 |
+| res and cap wcs, hbt bcs | 100% | 4.66 | 148.4 | 2.11 | 101.8 | 5.5 |
+| res and cap bcs, hbt wcs | 100% | 4.41 | 144.1 | 1.98 | 100.0 | 2.1 |
+
+The ss corners still sit low, because the stage currents rise about 8% from 1.62 to 1.98 V at tt while the core alone rises 1.8%, as on the law core, so the replica sources are set about 1% (buffer and VGA) and 2% (interpolator) over the law at tt. The typical power is 56.7 mW with the replica currents counted (power bench).
+
+Headroom was read from a copy of the bias bench that also prints the node voltages, at the eight conditions. The feed PMOS keeps at least 0.44 V across it (slow_hot, after its 0.2 V of degeneration), the Widlar mirror's output 0.45 V (slow_hot), the replica sources 0.70 V (slow_cold), and the copy's base-collector junction is at most 0.18 V forward (ss at -40 C). A wide, short output mirror diode (122 um by 1 um) keeps the sum node that high: with the first 2 um diode and 0.2 V of degeneration the copy saturated at slow_hot and the core ran 30% off the law there.
+
+The bias block takes under 0.005% of the added output noise at slow_hot (breakdown of the CI run's shifter bench), because every replica node is decoupled.
+
+Self-heating was first switched off on the low-current units of the core, where it dissipates under 25 uW a unit. That moved the Widlar current by 2% in the whole bias block, where the same pair alone moved by 0.05%, so self-heating stays on for every device.
+
+## Power bench without an operating point at zero supply
+With the new core, the power bench's transient found no operating point at t = 0, where every supply is at zero: dynamic and true gmin stepping, source stepping and the transient operating point all failed at tt, fast_cold and slow_cold, with NaN on every node. The bench starts from the zero state instead (`uic`), which is the power-up it means to show, because every source is zero at t = 0. The missing trim tie is still caught: the floating Q trim node reads 59 to 72 mV at the four corners, against the row's 10 mV.
+
+## Buffer devices set the I to Q skew under mismatch
+With the new core, five of the eight tt samples of the whole shifter chose a varactor code within one step of an end of its bank, two used both ends (vi = 0, vq = 7), and one of those was left with 3.96 degrees of skew that the banks could not reach. The trim bench at tt over 40 samples (`signoff sim` of the trim bench with the kit's mismatch switched off in one block at a time, diagnosis only, on the schematic VGA) put most of the front end's I to Q skew on the buffers' single Nx=6 gain and cascode devices: 2.8 degrees sigma with them, 1.7 without. Each buffer's gain and cascode devices are now six separate Nx=1 units, which brought the skew to 1.9 degrees sigma over 40 samples and to 2.1 degrees over eight samples on the extracted core, against 4.2. The buffer's gain, input and output impedances moved by under 0.1 dB and 1 ohm, and its current fell 2.4%, which the replica source makes up. The units also cut each buffer's current spread from 11% to 8%.
+
+After that, three of the eight samples still chose a code within one step of an end (none at both ends, none with more than 0.24 degrees of skew left). The varactors were widened by half, with the hybrid windings at 112 pH (from 119) and its coupling caps at 16 and 55 fF (from 19 and 57), which keep the hybrid's I to Q phase at 87.2 to 92.8 degrees and its amplitude within 0.4 dB over the corners. The trim span rose from 12.1 to 16.1 degrees at slow_hot, and its project row was raised from 12 to 15 degrees. The wider banks load the hybrid, so the gain at the buffer base fell by 0.6 dB and the noise figure at slow_hot rose from 15.0 to 15.4 dB.
+
+The codes that the tt samples chose, from the shifter runs of the three landings of this change:
+
+| sample | new core | buffer units | banks widened |
+|---|---|---|---|
+| nominal | 3, 4 | 3, 4 | 3, 4 |
+| 1 | 1, 4 | 3, 4 | 3, 4 |
+| 2 | 3, 5 | 2, 4 | 3, 5 |
+| 3 | 2, 5 | 6, 0 | 5, 0 |
+| 4 | 0, 7 (3.96 deg left) | 0, 6 | 1, 5 |
+| 5 | 4, 4 | 2, 4 | 4, 6 |
+| 6 | 1, 4 | 5, 3 | 4, 2 |
+| 7 | 6, 3 | 2, 5 | 2, 4 |
+| 8 | 0, 7 (1.08 deg left) | 0, 6 | 1, 5 |
+| within one step of an end | 5 of 8 | 3 of 8 | 4 of 8 |
+
+Each change of the netlist deals the fixed-seed draws out to other devices, so the samples of one column are not those of the next. With the widened banks no sample has more than 0.28 degrees of skew left, but four still sit within one step of an end, because a code difference of four steps or more between the banks always puts one code there. Widening the banks further costs noise figure at slow_hot, where 0.6 dB of margin is left, so the reserve stays on the pending list. The rest of the chain's skew under mismatch comes after the front end: about two degrees sigma at the buffers against about 3.5 in the whole chain, as the chosen codes imply, and the interpolator's single Nx=2 devices there are drawn.
+
+## Operating point of the new core
+Newton iterations per operating point of the whole shifter, from a probe that loads it as the shifter bench does and runs ten AC analyses at 80 GHz with different codes (five for the present core), counted by ngspice's `rusage totiter`:
+
+| condition | law core of 2065918 | present core |
+|---|---|---|
+| tt process, 27 C, 1.8 V (calibration) | 310, dynamic gmin stepping | 163, fixed ladder |
+| ss process, 27 C, 1.8 V | 194 | 167, fixed ladder |
+| ff process, 27 C, 1.8 V | 345 | 193 |
+| slow_hot | 788 | 675 |
+| fast_cold | 345 | 254 |
+| slow_cold | 314 | 225 |
+| tt mismatch samples, 27 C | 219 to 435 | 150 to 232 (two samples, before the buffer units) |
+
+Calibration at 27 C takes about 230 of the 250 analyses of a shifter run. The fixed gmin ladder, which had ended in NaN in the HBT self-heating function since the law core, converges again at tt and ss, and the shifter bench picks it where it gives the same output.
+
+Two other settings were tried on the law core and not kept. `option itl2=30` after the ladder cut the iterations of the twelve shifter runs of a CI run by about 22% and kept every calibration table, but in full shifter runs it moved printed figures in the sixth digit (phase_rms_deg at slow_hot 0.604222 against 0.604224) and in the plain decks it moved the swing bench's largest VCE by 0.15 mV, so the recorded figures would not be the same. A 1 Mohm rhigh from iref to ground, which gives the reference node a DC path from the zero start, took 0.75 uA of the reference (the bit-driver tails moved 0.55 to 0.83%) and made the operating point costlier at the ss and ff processes (194 to 314 and 345 to 465 iterations), so the reference stays as it was. The NaN at iref in the first gmin step comes from the HBT self-heating and stays with any resistor there.
+
+## Crossed corners after the bias and trim changes
+`make crossed` ran again on the present bias block, the buffers of separate units, the widened banks and the retuned hybrid (block benches with vga_pair and interp as schematics, as corners/crossed.toml sets them). No block stopped working.
+
+| figure (block target) | ss, -40 C, 1.98 V | ff, 125 C, 1.62 V | res and cap wcs, hbt bcs | res and cap bcs, hbt wcs |
+|---|---|---|---|---|
+| hybrid.iq_phase_deg (87 to 93) | 93.02, missed | 86.49, missed | 93.59, missed | 86.38, missed |
+| hybrid.iq_amp_db (-0.5 to 0.5) | 0.23 | -0.25 | 0.29 | -0.30 |
+| hybrid.s11_worst_db | -16.0 | -14.9 | -15.7 | -15.2 |
+| buffer.buffer_vce_v (0.7 to 1.2) | 1.07 | 0.82 | 0.95 | 0.92 |
+| buffer.buffer_gain_db | 5.5 | 9.7 | 9.5 | 5.9 |
+| vga.phase_spread_deg (2) | 16.8, missed | 7.6, missed | 6.4, missed | 18.5, missed |
+| vga.nonmonotonic_steps | 0 | 0 | 0 | 0 |
+| interp.sign_error_deg (5) | 1.46 | 0.56 | 0.55 | 1.49 |
+| bias.law_error_pct (10) | 6.2 | 5.9 | 5.5 | 2.1 |
+| bitdrv.bitdrv_off_drop_v (0.3 to 0.4) | 0.382 | 0.331 | 0.391 | 0.316 |
+
+The hybrid's I to Q phase leaves its block target at all four crossings, by up to 0.59 degrees, where it left it at three by up to 0.45 before the banks were widened. The hybrid is centred on the project's four corners (87.2 to 92.8 degrees), and the wider banks load its ports more, which widens the spread over the process and temperature crossings. Calibration at 27 C takes out the tt skew, and no binding row is judged at the crossings.
+
+## Tanks and noise after the trim change
+Each stage's peak (GHz), from the wide sweep of the shifter bench at its strongest calibrated state, in the `signoff run` of signoff/gibrot.toml on a clean clone of 522d13a (extracted vga_pair and interp):
+
+| stage, I path (Q path) | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| buffer | 80.2 (80.3) | 75.7 (75.9) | 85.2 (85.0) | 78.6 (78.4) |
+| VGA output node | 73.2 (71.9) | 68.5 (70.1) | 74.2 (76.5) | 71.2 (72.8) |
+| VGA transformer | 90.9 (88.7) | 75.9 (83.6) | 93.4 (95.3) | 90.2 (94.4) |
+| interpolator | 80.3 (80.3) | 76.5 (76.3) | 83.6 (83.6) | 77.6 (77.4) |
+| output transformer | 100, edge | 100, edge | 100, edge | 100, edge |
+| chain | 76.2 | 74.3 | 80.3 | 75.7 |
+
+| figure | tt | slow_hot | fast_cold | slow_cold |
+|---|---|---|---|---|
+| strongest state's gain at 76, 80, 84 GHz (dB) | 17.8, 16.8, 14.3 | 8.4, 6.9, 4.5 | 18.0, 18.9, 18.4 | 8.2, 7.0, 4.4 |
+| mean gain at 80 GHz (dB) | 16.7 | 6.7 | 18.6 | 6.8 |
+| noise figure at 80 GHz, highest-gain state (dB) | 11.59 | 15.40 | 9.37 | 13.63 |
+
+The buffer tanks sit 0.5 to 0.8 GHz lower than before, from the units' slightly larger junction capacitance, and the chain peaks 0.3 to 0.8 GHz lower. The per-device .noise breakdown of the strongest state at 80 GHz and slow_hot (state with I code 27, Q code 5), share of the added output noise power in %:
+
+| block | share |
+|---|---|
+| buffer I gain devices | 23.0 |
+| VGA signal devices | 19.8 |
+| interpolator pairs | 8.1 |
+| VGA input devices | 7.1 |
+| interpolator quads | 6.9 |
+| buffer I cascode | 6.0 |
+| hybrid | 5.8 |
+| mixer transconductor load | 5.6 |
+| coils, transformers and drawn wires | 5.6 |
+| buffer I coil, feeds and caps | 5.2 |
+| interpolator damping | 3.5 |
+| buffer Q, all parts | 1.3 |
+| varactor banks | 0.6 |
+| VGA dump devices, primary supplies, feeds and bypass | 1.5 |
+| bias and bit drivers | under 0.005 |
+
+The widened banks lower the gain ahead of the buffers by about 0.6 dB, which shows as 0.4 dB more noise figure at slow_hot (15.40 against 15.01 dB). The hybrid and the banks together hold 6.4% of the added noise.
