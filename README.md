@@ -98,27 +98,27 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit e4a9449 (2026-12-20, `git clone . /tmp/clean && cd /tmp/clean && /usr/bin/time -v bash .ci/run`, with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,430 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 210 known-answer tests passed. Nothing sat beside that clone, so signoff's lock comparison had nothing to compare there; the run of 3eeec93 just before it, with a read-only copy of the shared folder beside the clone, passed the lock comparison and gave the same figures to every digit that signoff records. The commits after e4a9449 change only the documents and the pending list's wording.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 395e4c9 (2026-12-20, `git clone . /tmp/ci/main`, a read-only copy of the shared folder beside it, run as `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,286 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, the lock comparison passed, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 223 known-answer tests passed. The commits after 395e4c9 change only the documents, the plots and the pending list.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
 | function, decoder acting (states in order) | 16 | 16 | 16 | 16 | 16 | extracted |
-| phase rms at 80 GHz (deg) | 2 (tt) | 0.66 | | | | extracted |
-| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.48 to 0.89 | | | | extracted |
-| phase rms, worst over 76 to 84 GHz (deg) | 6 | 2.10 | 1.51 | 3.73 | 2.07 | extracted |
-| gain rms at 80 GHz (dB) | 1 | 0.08 | 0.12 | 0.17 | 0.11 | extracted |
-| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.09 to 0.13 | | | | extracted |
-| mean gain at 80 GHz (dB) | 0 or more | 17.3 | 7.7 | 19.6 | 7.8 | extracted |
-| worst S11, 76 to 84 GHz, every state (dB) | -8 | -20.9 | -23.2 | -19.2 | -22.5 | extracted |
-| noise figure, highest-gain state (dB) | 16 | 11.58 | 15.01 | 8.93 | 12.68 | extracted |
-| supply power (mW) | 60 (tt) | 54.1 | | | | extracted |
-| largest HBT VCE at 1.98 V, -15 dBm, worst of 76, 80 and 84 GHz (V) | 1.6 | 1.437 | 1.268 | 1.528 | 1.183 | extracted |
-| ring-down after a supply and input kick (dB) | -40 | -68.6 | -77.7 | -62.6 | -72.6 | extracted |
-| model against transistors, state phase rms (deg) | 1.5 | 0.16 | 0.09 | 0.16 | | model and extracted |
-| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.66 | | | | extracted |
-| input 1 dB compression, stretch (dBm) | -15 (tt) | -14.5 | | | | extracted |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | | | | extracted |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.39 to 0.73 | | | | extracted |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 2.19 | 1.77 | 3.92 | 2.52 | extracted |
+| gain rms at 80 GHz (dB) | 1 | 0.06 | 0.12 | 0.18 | 0.09 | extracted |
+| gain rms, 8 mismatch samples (dB) | 1 (tt) | 0.08 to 0.15 | | | | extracted |
+| mean gain at 80 GHz (dB) | 0 or more | 16.7 | 6.7 | 18.6 | 6.8 | extracted |
+| worst S11, 76 to 84 GHz, every state (dB) | -8 | -18.9 | -20.6 | -17.7 | -20.2 | extracted |
+| noise figure, highest-gain state (dB) | 16 | 11.59 | 15.40 | 9.37 | 13.63 | extracted |
+| supply power (mW) | 60 (tt) | 56.7 | | | | extracted |
+| largest HBT VCE at 1.98 V, -15 dBm, worst of 76, 80 and 84 GHz (V) | 1.6 | 1.416 | 1.264 | 1.512 | 1.192 | extracted |
+| ring-down after a supply and input kick (dB) | -40 | -66.2 | -74.9 | -59.7 | -69.4 | extracted |
+| model against transistors, state phase rms (deg) | 1.5 | 0.16 | 0.08 | 0.16 | | model and extracted |
+| phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.63 | | | | extracted |
+| input 1 dB compression, stretch (dBm) | -15 (tt) | -14.0 | | | | extracted |
 
-The noise figure now meets the specification at every corner, with 0.99 dB of margin at slow_hot, where the first extracted core gave 17.5 dB. At slow_hot it rises from 14.5 dB at 76 GHz to 16.4 dB at 84 GHz (datasheet plots), because the VGA output node still peaks below the band. The swing row covers the band: the interpolator quad reached 1.528, 1.523 and 1.516 V at 80, 76 and 84 GHz at fast_cold and 1.98 V.
+The eight fixed-seed mismatch samples at tt give mean gains of 16.0, 17.0, 17.8, 16.0, 15.9, 14.6, 17.3 and 17.4 dB (16.7 dB nominal), where the law core before this change spread them from 13.2 to 18.8 dB. The stage currents now spread by 4.7% over the bias bench's 100 samples, so the remaining spread of gain comes from the RF devices' own draws, which no mirror sets. The noise figure meets the specification at every corner with 0.6 dB of margin at slow_hot. There it rises from 14.8 dB at 76 GHz to 16.8 dB at 84 GHz (datasheet plots), because the VGA output node still peaks below the band. The row judges the highest-gain state, and the state noise record gives 16.39 dB at slow_hot for the noisiest state, which stands on the pending list. The swing row covers the band: the interpolator quad reached 1.512 V at fast_cold and 1.98 V.
 
 The logic rows, from the same run:
 
@@ -134,44 +134,46 @@ The project's own rows, from the same run:
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|---|
-| varactor trim span at 80 GHz (deg) | 12 or more | 13.47 | 12.24 | 15.33 | 13.95 |
-| ring-down of the side nodes, supply pin and local supply nodes included (dB) | -40 | -68.6 | -78.4 | -62.6 | -72.6 |
-| ring-down from 0.2 to 10 GHz (dB) | -40 | -79.6 | -77.7 | -81.4 | -78.5 |
-| early envelope that proves the chain alive (mV) | 1 or more | 26.9 | 4.6 | 66.1 | 12.3 |
+| spread of the stage total, sigma over mean, 100 samples (schematic bias bench) | 0.06 or less | 0.047 | | | |
+| varactor trim span at 80 GHz (deg) | 15 or more | 17.44 | 16.11 | 19.45 | 18.13 |
+| ring-down of the side nodes, supply pin and local supply nodes included (dB) | -40 | -66.2 | -74.9 | -59.7 | -69.4 |
+| ring-down from 0.2 to 10 GHz (dB) | -40 | -80.0 | -78.9 | -82.4 | -79.6 |
 | logic levels and steering bases away from the loaded table, function run | 0 | 0 | 0 | 0 | 0 |
-| DC level of either trim node with the source behind a blocking capacitor (mV) | within 10 | under 3e-9 | under 3e-9 | under 3e-9 | under 3e-9 |
+| DC level of either trim node with the source behind a blocking capacitor (mV) | within 10 | under 2e-5 | under 2e-5 | under 2e-5 | under 2e-5 |
 
-The stability bench feeds vdd through 1 nH into damped on-chip decoupling. The shifter bench prints each stage's peak from one wide sweep of its strongest state, and that state's gain over the band:
+The bias block's stage currents hold the law within 7.0% at the four corners (bias bench, schematic) and within 6.2% at the four crossings (`make crossed`, design notes). The stability bench feeds vdd through 1 nH into damped on-chip decoupling. The shifter bench prints each stage's peak from one wide sweep of its strongest state, and that state's gain over the band:
 
 | figure | tt | slow_hot | fast_cold | slow_cold |
 |---|---|---|---|---|
-| buffer tank, I path (GHz) | 81.0 | 76.6 | 85.7 | 79.1 |
-| VGA output node, I path (GHz) | 72.1 | 68.7 | 74.2 | 69.2 |
+| buffer tank, I path (GHz) | 80.2 | 75.7 | 85.2 | 78.6 |
+| VGA output node, I path (GHz) | 73.2 | 68.5 | 74.2 | 71.2 |
 | interpolator tank, I path (GHz) | 80.3 | 76.5 | 83.6 | 77.6 |
-| chain (GHz) | 77.1 | 74.6 | 80.5 | 74.9 |
-| strongest state's gain at 76, 80, 84 GHz (dB) | 17.9, 17.5, 15.5 | 9.3, 7.9, 5.5 | 19.0, 19.9, 19.5 | 9.5, 8.0, 5.3 |
+| chain (GHz) | 76.2 | 74.3 | 80.3 | 75.7 |
+| strongest state's gain at 76, 80, 84 GHz (dB) | 17.8, 16.8, 14.3 | 8.4, 6.9, 4.5 | 18.0, 18.9, 18.4 | 8.2, 7.0, 4.4 |
 
 The drawn blocks, each in its own configuration at tt, slow_hot and fast_cold, from the same run:
 
 | block | DRC errors | LVS | area (um2) | wiring (fF) | row | limit | worst |
 |---|---|---|---|---|---|---|---|
 | vga_pair | 0 | 337 devices and 29 ports match | 39,564 | 2,084 | code steps that fail to raise the output, either VGA | 0 | 0 |
-| interp | 0 | 27 devices and 13 ports match | 3,592 | 232 | departure from 180 degrees when a select toggles (deg) | 5 | 3.85 (fast_cold) |
+| interp | 0 | 27 devices and 13 ports match | 3,592 | 232 | departure from 180 degrees when a select toggles (deg) | 5 | 3.84 (fast_cold) |
 
 Five planted faults were caught in the same run: in the circuits, the I half's quadrant-select bases exchanged (caught by the function row), the trim tie left off (caught by the trim bias row) and the bit-2 varactor drawn at bit 1's width (caught by the trim span that the model computes from its front-end runs); in the layout, the b+ and b- quad collectors on the wrong output lines (caught by LVS); and in the logic, vi and vq unpacked in the other order (caught by the decoder testbench).
 
-On the extracted VGA the phase over codes 1 to 31 spreads by 59 to 79 degrees over the corners. Calibration and the model keep the measured vector of every code, so the binding rows do not depend on the spread.
+On the extracted VGA the phase over codes 1 to 31 spreads by 59 to 77 degrees over the corners. Calibration and the model keep the measured vector of every code, so the binding rows do not depend on the spread.
 
 ### CPU time
 
-The run took 133 core-minutes of CPU (7,899 s user and 75 s system, from `/usr/bin/time`), over the budget of 120, so a 2-core machine would need about 67 minutes. The run of 3eeec93 took 147 and that of 3a00013, while side runs shared the machine, 175. The landed core before this retune took 61. The bias law made every operating point of the whole shifter about four times as costly to find (about 310 Newton iterations of dynamic gmin stepping where the PTAT core needed 91), and the twelve shifter runs, each about 250 analyses, take most of the time. The swing bench's three tones add about 8 core-minutes. KLU cut the shifter's time by more than half but lost operating points that the sparse solver finds, at two corners and five of the eight mismatch samples, so it was taken out again. The design notes record both attempts. The CPU time stays on the pending list.
+The run took 115.8 core-minutes of CPU (6,865 s user and 83 s system, from `/usr/bin/time`), under the budget of 120, so a 2-core machine needs about 58 minutes. The margin is small: a machine a third slower would take about 154 core-minutes, about 77 minutes on 2 cores. The run of e4a9449 took 133 core-minutes on this machine. The new bias core made the whole shifter's operating point cheaper (163 Newton iterations at tt and 27 C against 310, and the fixed gmin ladder converges again there), while the buffers of separate units and the wider varactor banks added devices back. `option itl2=30` would have cut the shifter's iterations by about a fifth but moved recorded figures in the sixth digit, so it was not adopted. The design notes hold the iteration counts and both attempts.
 
 ## Open items
 
 The pending list in signoff/pending holds every unmet figure and every part not built yet, each with its reason.
 
-The VGA output node still peaks at 69 to 74 GHz, so the chain peaks at 74.6 GHz at slow_hot and 74.9 GHz at slow_cold, and the strongest state's gain falls 4.2 dB from 76 to 84 GHz at slow_cold. Its 10 pH primary cannot be drawn coupled to a 150 pH secondary. The fix splits each VGA into two half-arrays with their own primaries and redraws vga_pair. The interpolator's base routing, the VGA arrays' dummy ring, the decoder's reset synchroniser, `make typical`'s progress report and a record with the coil loss following copper's temperature coefficient are not built yet either.
+Four of the eight mismatch samples at tt still choose a varactor code within one step of an end of its bank, after three attempts (the mismatch-robust bias core, buffers built from separate units and banks widened by half). None has more than 0.28 degrees of skew left, and widening the banks again costs noise figure at slow_hot. The noisiest state's noise figure at slow_hot, 16.39 dB, is over the 16 dB that the row sets for the highest-gain state.
+
+The VGA output node still peaks at 68.5 to 76.5 GHz, so the chain peaks at 74.3 GHz at slow_hot and 75.7 GHz at slow_cold, and the strongest state's gain falls 3.9 dB from 76 to 84 GHz at slow_hot. Its 10 pH primary cannot be drawn coupled to a 150 pH secondary. The fix splits each VGA into two half-arrays with their own primaries and redraws vga_pair. The interpolator's base routing, the VGA arrays' dummy ring, the decoder's reset synchroniser, `make typical`'s progress report and a record with the coil loss following copper's temperature coefficient are not built yet either.
 
 The model's band, mismatch and compression records in doc/ describe the first tuning and are not redone on this chain. The compression record is 4.2 dB pessimistic, and the model's VGA and interpolator transfers are read inside runs of the whole shifter rather than from stand-alone block benches.
 
-The bias block's buffer replica stays diode-connected, so the buffer current moves by about 2% against the VGA's at the supply extremes. The varactor trim span has 0.24 degrees over the project's 12 degree row at slow_hot. At three crossed corners the hybrid's I to Q phase leaves its 87 to 93 degree block target by up to 0.41 degrees (`make crossed`, results in the design notes).
+The bias block's buffer replica stays diode-connected, so the buffer current moves by about 2% against the VGA's at the supply extremes. The varactor trim span has 1.1 degrees over the project's 15 degree row at slow_hot. At the four crossed corners the hybrid's I to Q phase leaves its 87 to 93 degree block target by up to 0.59 degrees (`make crossed`, results in the design notes).

@@ -9,7 +9,7 @@ Gibrot is a 4-bit active vector-summation phase shifter for one receive element 
                └──────────┴── bias (steeper than PTAT, from iref) ── 12 bit drivers ◄── 18 logic levels ◄── decoder ◄── phase[3:0], serial table
 ```
 
-The RF input is split into quadrature by a lumped transformer hybrid. A 3-bit MOS varactor bank on each hybrid output trims the I/Q skew. Two cascode buffers drive two 5-bit current-steering cascode VGAs, each built from 31 identical unit slices. The VGA outputs are summed by a transformer-coupled Gilbert interpolator, whose quadrant selects set the sign of each half. A bias block, fed by a 100 uA reference, sets every stage current on a law steeper than PTAT, so that the gain holds hot. The decoder holds the per-state code table and turns a 4-bit phase command into the 18 logic levels of the analog core.
+The RF input is split into quadrature by a lumped transformer hybrid. A 3-bit MOS varactor bank on each hybrid output trims the I/Q skew. Two cascode buffers drive two 5-bit current-steering cascode VGAs, each built from 31 identical unit slices. The VGA outputs are summed by a transformer-coupled Gilbert interpolator, whose quadrant selects set the sign of each half. A bias block, fed by a 100 uA reference, sets every stage current on a law steeper than PTAT, so that the gain holds hot. Its core, its Widlar cell, its replicas and the buffers' devices are built from separate units, so that device mismatch spreads the supply current of a part by about 4%. The decoder holds the per-state code table and turns a 4-bit phase command into the 18 logic levels of the analog core.
 
 ## Ports
 
@@ -83,7 +83,7 @@ The calibration keeps the measured vector of every code. The VGA phase moves wit
 | interp, drawn | 3,592 | signoff, from the drawn layout |
 | coils and transformers | about 19,000 | estimate, see below |
 
-The coils are not drawn. The estimate takes a one-turn loop at 1 pH per um of perimeter, with 25 um of clearance around each: the hybrid transformer (119 pH) about 3,600 um2, the two buffer coils (25 pH) about 1,600 um2, the two VGA transformers (150 pH secondaries) about 8,000 um2 and the output transformer (200 pH) about 5,600 um2. The hybrid, the buffers, the varactor banks, the bias block and the bit drivers are not drawn yet.
+The coils are not drawn. The estimate takes a one-turn loop at 1 pH per um of perimeter, with 25 um of clearance around each: the hybrid transformer (112 pH) about 3,500 um2, the two buffer coils (25 pH) about 1,600 um2, the two VGA transformers (150 pH secondaries) about 8,000 um2 and the output transformer (200 pH) about 5,600 um2. The hybrid, the buffers, the varactor banks, the bias block and the bit drivers are not drawn yet.
 
 ## Porting note
 
@@ -94,7 +94,8 @@ Gibrot carries the W-band phase shifter of "A 70–100 GHz direct-conversion tra
 | supply and stacking | 1.5 V and 2.5 V rails, stacked mixer | one 1.8 V supply, no stacked stage | npn13G2 breaks down near 1.6 V collector-emitter, so every cascode base is set to keep each HBT under 1.6 V at 1.98 V, signal swing included |
 | VGA dump side | one shared cascode node with a dummy inductor | 31 identical unit slices, each with its own cascode node and steering pair | the cascode nodes keep their impedance at every code, and identical units avoid the phase steps of differently sized npn13G2 devices |
 | I/Q buffers | common-emitter stages | common-emitter stages with a common-base device on each collector, the load coil on its own decoupled node | the gain device's base-collector capacitance made the hybrid follow the buffer tank, so the varactor trim span fell from 14.2 to 9.1 degrees as the coil was cut to centre the tank on the band. With the cascode the span stayed at 13.5 to 13.6 degrees at tt for coils of 33, 26 and 25 pH |
-| varactors | process varactors | sg13_lv MOS varactors, binary weighted, gates fed through 10 kohm | the kit's MOS varactor has ngspice models |
+| varactors | process varactors | sg13_lv MOS varactors, binary weighted, gates fed through 10 kohm, about 1.2 degrees of I to Q phase a step | the kit's MOS varactor has ngspice models, and the banks reach 8 degrees either way of mid code to take up the I to Q skew of device mismatch |
+| device matching | | every current ratio of the bias block and each buffer device built from separate Nx=1 units, with 8 VT of degeneration on the core's copy | the kit draws each npn13G2 instance's area with 10% sigma whatever its size, so a single-instance copy carried about 14% and the stage total spread by 16.6% |
 | bias | fixed bias | stage currents following I27 (1.75 T/T27 - 0.75) from a 100 uA reference, 61% of the 27 C current at -40 C and 157% at 125 C | the HBTs lose gain hot. PTAT current holds gm but not the 80 GHz gain, which fell 6.8 dB from slow_cold to slow_hot, and the steeper law brings the two within 0.2 dB |
 | passives | drawn transformers | lumped coils and transformers with Q = 10 at 80 GHz, outside the drawn core | the kit has no inductor model for ngspice |
 | calibration | per-element memory | serially loaded 198-bit table in the decoder | the same codes per state, loaded through a chain for four elements |
@@ -115,32 +116,37 @@ The model bench calibrates on the model at the corner's own supply and temperatu
 
 ## Results
 
-Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit e4a9449, with the same figures as the run of 3eeec93) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V.
+Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 395e4c9) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V.
 
 | figure | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
 | states in order, decoder acting | 16 | 16 | 16 | 16 | 16 | extracted |
-| phase rms at 80 GHz (deg) | 2 (tt) | 0.66 | | | | extracted |
-| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.48 to 0.89 | | | | extracted |
-| phase rms, worst over 76 to 84 GHz (deg) | 6 | 2.10 | 1.51 | 3.73 | 2.07 | extracted |
-| gain rms at 80 GHz (dB) | 1 | 0.08 | 0.12 | 0.17 | 0.11 | extracted |
-| mean gain at 80 GHz (dB) | 0 or more | 17.3 | 7.7 | 19.6 | 7.8 | extracted |
-| worst S11, 76 to 84 GHz (dB) | -8 | -20.9 | -23.2 | -19.2 | -22.5 | extracted |
-| noise figure, highest-gain state (dB) | 16 | 11.58 | 15.01 | 8.93 | 12.68 | extracted |
-| supply power (mW) | 60 (tt) | 54.1 | | | | extracted |
-| largest HBT VCE at 1.98 V, -15 dBm, worst of 76, 80 and 84 GHz (V) | 1.6 | 1.437 | 1.268 | 1.528 | 1.183 | extracted |
-| ring-down after a kick, vdd through 1 nH (dB) | -40 | -68.6 | -77.7 | -62.6 | -72.6 | extracted |
-| input 1 dB compression, highest-gain state (dBm) | -15 (tt) | -14.5 | | | | extracted |
-| state phase, model against transistors, rms (deg) | 1.5 | 0.16 | 0.09 | 0.16 | | model and extracted |
-| noise figure, model against .noise in the model bench (dB) | | 10.5 against 11.0 | 14.8 against 15.2 | 9.0 against 9.7 | | model |
-| varactor trim span (deg) | 12 | 13.5 | 12.2 | 15.3 | 13.9 | model, from front-end runs |
+| phase rms at 80 GHz (deg) | 2 (tt) | 0.63 | | | | extracted |
+| phase rms at 80 GHz, 8 mismatch samples (deg) | 2 (tt) | 0.39 to 0.73 | | | | extracted |
+| phase rms, worst over 76 to 84 GHz (deg) | 6 | 2.19 | 1.77 | 3.92 | 2.52 | extracted |
+| gain rms at 80 GHz (dB) | 1 | 0.06 | 0.12 | 0.18 | 0.09 | extracted |
+| mean gain at 80 GHz (dB) | 0 or more | 16.7 | 6.7 | 18.6 | 6.8 | extracted |
+| mean gain, 8 mismatch samples (dB) | | 14.6 to 17.8 | | | | extracted |
+| worst S11, 76 to 84 GHz (dB) | -8 | -18.9 | -20.6 | -17.7 | -20.2 | extracted |
+| noise figure, highest-gain state (dB) | 16 | 11.59 | 15.40 | 9.37 | 13.63 | extracted |
+| noise figure, noisiest state (dB) | | 11.98 | 16.39 | 10.42 | 14.52 | extracted, state noise record |
+| supply power (mW) | 60 (tt) | 56.7 | | | | extracted |
+| supply current spread, sigma over mean | | 4.7% | | | | schematic bias bench, 100 samples |
+| largest HBT VCE at 1.98 V, -15 dBm, worst of 76, 80 and 84 GHz (V) | 1.6 | 1.416 | 1.264 | 1.512 | 1.192 | extracted |
+| ring-down after a kick, vdd through 1 nH (dB) | -40 | -66.2 | -74.9 | -59.7 | -69.4 | extracted |
+| input 1 dB compression, highest-gain state (dBm) | -15 (tt) | -14.0 | | | | extracted |
+| state phase, model against transistors, rms (deg) | 1.5 | 0.16 | 0.08 | 0.16 | | model and extracted |
+| noise figure, model against .noise in the model bench (dB) | | 11.3 against 11.8 | 15.2 against 15.5 | 9.4 against 10.0 | | model |
+| varactor trim span (deg) | 15 | 17.4 | 16.1 | 19.5 | 18.1 | model, from front-end runs |
 | decoder setup and hold slack, 5% derate (ns) | 0 or more | 13.81 setup (slow corner), 0.066 hold (fast corner) | | | | routed decoder |
 
-The noise figure at slow_hot rises from 14.5 dB at 76 GHz to 16.4 dB at 84 GHz, because the VGA output node still peaks at 69 to 74 GHz over the corners while the buffer and interpolator tanks now sit on the band. The input compression is lower than on the first tuning (-10.4 dBm), because the cascode buffers and the centred tanks give about 3 dB more gain at tt.
+The noise figure at slow_hot rises from 14.8 dB at 76 GHz to 16.8 dB at 84 GHz, because the VGA output node still peaks at 68.5 to 76.5 GHz over the corners while the buffer and interpolator tanks sit on the band.
 
-The noise row judges the highest-gain state only, and some other states are noisier. At 80 GHz the worst state's noise figure is WORST-TT dB at tt, WORST-SLOW-HOT dB at slow_hot, WORST-FAST-COLD dB at fast_cold and WORST-SLOW-COLD dB at slow_cold, beside the highest-gain state's 11.58, 15.01, 8.93 and 12.68 dB in the table above. The state noise record in doc/ gives every state's figure at each corner, with each part calibrated as for the noise row. You make it again with `make state-noise`, which runs the four corners one after another. Its run at tt takes about 7 CPU-minutes.
+The noise row judges the highest-gain state only, and other states are noisier. At 80 GHz the noisiest state reads 11.98 dB at tt, 16.39 dB at slow_hot, 10.42 dB at fast_cold and 14.52 dB at slow_cold, against the highest-gain state's 11.59, 15.40, 9.37 and 13.63 dB. At slow_hot that is over the 16 dB that the row sets, so plan for it where every state is used. The state noise record in doc/ gives every state's figure at each corner, with each part calibrated as for the noise row. You make it again with `make state-noise`, which runs the four corners one after another, about 7 CPU-minutes each.
 
-The plots were drawn by `python3 -m gibrot.plots` from the shifter records of the CI run of 3eeec93, whose figures e4a9449 repeated (the records that `make plots` makes on its own runs). The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
+Device mismatch changes the gain and the trim that a part needs. Over the eight fixed-seed mismatch samples at tt the mean gain ranges from 14.6 to 17.8 dB, and four of the eight parts choose a varactor code within one step of an end of its bank. None of them has more than 0.28 degrees of I to Q skew left after the trim, and the calibration takes up the rest through its measured code vectors.
+
+The plots were drawn by `python3 -m gibrot.plots` from the shifter records of the CI run of 395e4c9 (the records that `make plots` makes on its own runs). The first shows each state's phase error (common phase removed at each frequency) and gain over the band, with the codes from 80 GHz, 27 C and 1.8 V. The second shows the worst S11 over the sixteen states and the noise figure of the highest-gain state.
 
 ![state phase error and gain](state_phase_gain.png)
 
@@ -160,4 +166,4 @@ The model's records made outside CI sit beside this datasheet, each naming the r
 | 1000-part mismatch estimate at tt, from eight fixed-seed samples | calibrated phase rms 0.60 degrees median, 1.09 worst, no part over 2 |
 | input 1 dB compression of every state at tt | -11.3 to -11.0 dBm, but 4.2 dB under the transistor bench for its own state (see below) |
 
-The compression record is pessimistic. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. Use the transistor figure of -10.4 dBm for the highest-gain state at tt.
+The compression record is pessimistic. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. The transistor compression bench gave -10.4 dBm for the highest-gain state at tt on that tuning, and gives -14.0 dBm on the present chain (table above).
