@@ -285,7 +285,7 @@ The landed chain with cascode buffers and the bias law was measured by runs besi
    * - J4
      - The trim span had 0.24 degrees over its 12 degree row at slow_hot, and mismatch moves the I to Q skew that the trim must take up.
      - a part may run out of trim
-     - Built: with the new core, five of the eight tt samples chose a varactor code within one step of an end and two sat at both ends. Building each buffer's devices from units cut the front end's skew from 4.2 to 2.1 degrees sigma over eight samples, and three samples still sat within one step of an end, so the banks were widened by half with the hybrid retuned, and the trim span row was raised to 15 degrees.
+     - Built: with the new core, five of the eight tt samples chose a varactor code within one step of an end and two sat at both ends. Building each buffer's devices from units cut the front end's skew from 4.2 to 2.1 degrees sigma over eight samples, and three samples still sat within one step of an end, so the banks were widened by half with the hybrid retuned, and the trim span row was raised to 15 degrees. Four of the eight samples still choose a code within one step of an end, none with more than 0.28 degrees of skew left, so the reserve stays pending (trim_reserve).
      - trim.trim_span_deg at every corner, the samples' codes in the design notes
    * - K1
      - Replicas of seven units each at their stage's density would add 11.3 mA, about 74 mW at tt.

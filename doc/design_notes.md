@@ -420,7 +420,7 @@ Newton iterations per operating point of the whole shifter, from a probe that lo
 
 Calibration at 27 C takes about 230 of the 250 analyses of a shifter run. The fixed gmin ladder, which had ended in NaN in the HBT self-heating function since the law core, converges again at tt and ss, and the shifter bench picks it where it gives the same output.
 
-Two other settings were tried on the law core and not kept. `option itl2=30` after the ladder cut the iterations of the twelve shifter runs of a CI run by about 22% and kept every calibration table, but in full shifter runs it moved printed figures in the sixth digit (phase_rms_deg at slow_hot 0.604222 against 0.604224) and in the plain decks it moved the swing bench's largest VCE by 0.15 mV, so the recorded figures would not be the same. A 1 Mohm rhigh from iref to ground, which gives the reference node a DC path from the zero start, took 0.75 uA of the reference (the bit-driver tails moved 0.55 to 0.83%) and made the operating point costlier at the ss and ff processes (194 to 314 and 345 to 465 iterations), so the reference stays as it was. The NaN at iref in the first gmin step comes from the HBT self-heating and stays with any resistor there.
+Two other settings were tried on the law core and not kept. `option itl2=30` after the ladder cut the iterations of the twelve shifter runs of a CI run by about 22% and kept every calibration table, but in full shifter runs it moved printed figures in the sixth digit (phase_rms_deg at slow_hot 0.604222 against 0.604224) and in the plain decks it moved the swing bench's largest VCE by 0.15 mV, so the recorded figures would not be the same. It was therefore not taken through a whole CI run: the full shifter runs at tt, slow_hot and fast_cold and the plain decks at tt already showed the change. A 1 Mohm rhigh from iref to ground, which gives the reference node a DC path from the zero start, took 0.75 uA of the reference (the bit-driver tails moved 0.55 to 0.83%) and made the operating point costlier at the ss and ff processes (194 to 314 and 345 to 465 iterations), so the reference stays as it was. The NaN at iref in the first gmin step comes from the HBT self-heating and stays with any resistor there.
 
 ## Crossed corners after the bias and trim changes
 `make crossed` ran again on the present bias block, the buffers of separate units, the widened banks and the retuned hybrid (block benches with vga_pair and interp as schematics, as corners/crossed.toml sets them). No block stopped working.
