@@ -23,6 +23,8 @@ save all @q.xbench.xdut.xbuf_i.xamp0.qnpn13g2[ic] @q.xbench.xdut.xbuf_i.xamp1.qn
 save @q.xbench.xdut.xbuf_q.xamp0.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp1.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp2.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp3.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp4.qnpn13g2[ic] @q.xbench.xdut.xbuf_q.xamp5.qnpn13g2[ic]
 save @q.xbench.xdut.xinterp.xi_pos.qnpn13g2[ic] @q.xbench.xdut.xinterp.xi_neg.qnpn13g2[ic]
 save @q.xbench.xdut.xinterp.xq_pos.qnpn13g2[ic] @q.xbench.xdut.xinterp.xq_neg.qnpn13g2[ic]
+* Start from the zero state, which is the power-up itself. No operating
+* point is found with every source at zero.
 tran 2n 2u 0 2n uic
 let last = length(time) - 1
 

@@ -56,7 +56,7 @@ xcopy_deg copy_emit gnd gnd rppd w=4u l=60.4u   $ same as the core's
 * DeltaVBE is about 100 mV at 27 C, so the 4% area error of the two unit
 * groups moves the Widlar current by about 1%, where a single 1:8 pair at
 * 77 mV moved it by about 5%.
-xwidlar_diode0 widlar_base widlar_base gnd gnd npn13G2 Nx=1   $ 6.25 uA each
+xwidlar_diode0 widlar_base widlar_base gnd gnd npn13G2 Nx=1   $ 6.6 uA each
 xwidlar_diode1 widlar_base widlar_base gnd gnd npn13G2 Nx=1
 xwidlar_diode2 widlar_base widlar_base gnd gnd npn13G2 Nx=1
 xwidlar_diode3 widlar_base widlar_base gnd gnd npn13G2 Nx=1

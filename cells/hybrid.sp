@@ -16,7 +16,7 @@ xcouple_out outq isolated cap_cmim w=6u l=6u   $ 55 fF, sets the I to Q amplitud
 * Leave outi and outq without a shunt cap. The buffer input and a mid-code
 * varactor bank already exceed the port capacitance the hybrid needs there,
 * and the ends were sized with those loads in place.
-xshunt_in rfin gnd cap_cmim w=3.2u l=3.2u   $ 16 fF, input match, keeps s11 under -18 dB at fast_cold
+xshunt_in rfin gnd cap_cmim w=3.2u l=3.2u   $ 16 fF, input match, keeps s11 under -17 dB at fast_cold in the whole shifter
 xshunt_isolated isolated gnd cap_cmim w=3.05u l=3.05u   $ 14.5 fF, isolated port match, centres I to Q amplitude over the corners
 
 * Isolated port termination

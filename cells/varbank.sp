@@ -17,7 +17,7 @@ xbypass2 gate2 gnd cap_cmim w=13.86u l=13.86u   $ 291 fF, four times bit 0
 * Source and drain sit on rf at 0 V. A bit at vddd inverts the channel, a bit at
 * 0 V leaves it depleted. The 0.2 um length trades tuning ratio against
 * channel loss.
-xvaractor0 rf gate0 rf gnd sg13_lv_nmos w=2.25u l=0.2u ng=2   $ weight 1, about 3.7 fF step, wide enough that mismatch leaves every sample a step from the ends
+xvaractor0 rf gate0 rf gnd sg13_lv_nmos w=2.25u l=0.2u ng=2   $ weight 1, about 3.7 fF step, half again the first width to take up the I to Q skew of mismatch
 xvaractor1 rf gate1 rf gnd sg13_lv_nmos w=4.5u l=0.2u ng=4   $ weight 2
 xvaractor2 rf gate2 rf gnd sg13_lv_nmos w=9u l=0.2u ng=8   $ weight 4
 

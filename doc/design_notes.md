@@ -374,7 +374,7 @@ The law at the eight conditions, from the bias bench (tt, slow_hot, fast_cold an
 
 The ss corners still sit low, because the stage currents rise about 8% from 1.62 to 1.98 V at tt while the core alone rises 1.8%, as on the law core, so the replica sources are set about 1% (buffer and VGA) and 2% (interpolator) over the law at tt. The typical power is 56.7 mW with the replica currents counted (power bench).
 
-Headroom was read from a copy of the bias bench that also prints the node voltages, at the eight conditions. The feed PMOS keeps at least 0.44 V across it (slow_hot, after its 0.2 V of degeneration), the Widlar mirror's output 0.45 V (slow_hot), the replica sources 0.70 V (slow_cold), and the copy's base-collector junction is at most 0.18 V forward (ss at -40 C). A wide, short output mirror diode (122 um by 1 um) keeps the sum node that high: with the first 2 um diode and 0.2 V of degeneration the copy saturated at slow_hot and the core ran 30% off the law there.
+Headroom was read from a copy of the bias bench that also prints the node voltages, at the eight conditions. The feed PMOS keeps at least 0.44 V across it (slow_hot, after its 0.2 V of degeneration), the Widlar mirror's output 0.45 V (slow_hot), the replica sources 0.70 V (slow_cold), and the copy's base-collector junction is at most 0.18 V forward (ss at -40 C). A wide, short output mirror diode (122 um by 1 um) keeps the sum node that high: with the first 2 um diode and 0.2 V of degeneration the copy saturated at slow_hot and the stage currents ran about 40% under the law there.
 
 The bias block takes under 0.005% of the added output noise at slow_hot (breakdown of the CI run's shifter bench), because every replica node is decoupled.
 
