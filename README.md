@@ -98,7 +98,7 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 395e4c9 (2026-12-20, `git clone . /tmp/ci/main`, a read-only copy of the shared folder beside it, run as `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,286 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, the lock comparison passed, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 223 known-answer tests passed. The commits after 395e4c9 change only the documents, the plots and the pending list.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 95ec7aa (2026-12-20, `git clone . /tmp/ci2/main`, a read-only copy of the shared folder beside it, run as `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,156 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, the lock comparison passed, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 223 known-answer tests passed. The run of 395e4c9 before it, whose circuits differ only in comments, recorded the same figures to every digit that signoff records, and the plots were drawn from its records. The commits after 95ec7aa change only the documents.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ On the extracted VGA the phase over codes 1 to 31 spreads by 59 to 77 degrees ov
 
 ### CPU time
 
-The run took 115.8 core-minutes of CPU (6,865 s user and 83 s system, from `/usr/bin/time`), under the budget of 120, so a 2-core machine needs about 58 minutes. The margin is small: a machine a third slower would take about 154 core-minutes, about 77 minutes on 2 cores. The run of e4a9449 took 133 core-minutes on this machine. The new bias core made the whole shifter's operating point cheaper (163 Newton iterations at tt and 27 C against 310, and the fixed gmin ladder converges again there), while the buffers of separate units and the wider varactor banks added devices back. `option itl2=30` would have cut the shifter's iterations by about a fifth but moved recorded figures in the sixth digit, so it was not adopted. The design notes hold the iteration counts and both attempts.
+The run took 98.9 core-minutes of CPU (5,860 s user and 76 s system, from `/usr/bin/time`), under the budget of 120, so a 2-core machine needs about 50 minutes. The run of 395e4c9 on the same machine took 115.8, so runs of one tree differ by about a sixth here, and a machine a third slower could reach about 154 core-minutes, about 77 minutes on 2 cores. The run of e4a9449 took 133 core-minutes on this machine. The new bias core made the whole shifter's operating point cheaper (163 Newton iterations at tt and 27 C against 310, and the fixed gmin ladder converges again there), while the buffers of separate units and the wider varactor banks added devices back. `option itl2=30` would have cut the shifter's iterations by about a fifth but moved recorded figures in the sixth digit, so it was not adopted. The design notes hold the iteration counts and both attempts.
 
 ## Open items
 
