@@ -116,7 +116,7 @@ Every figure below comes from one run of `.ci/run` on a clean clone of commit 95
 | ring-down after a supply and input kick (dB) | -40 | -66.2 | -74.9 | -59.7 | -69.4 | extracted |
 | model against transistors, state phase rms (deg) | 1.5 | 0.16 | 0.08 | 0.16 | | model and extracted |
 | phase rms at 80 GHz, stretch (deg) | 1 (tt) | 0.63 | | | | extracted |
-| input 1 dB compression, stretch (dBm) | -15 (tt) | -14.0 | | | | extracted |
+| input 1 dB compression, both VGAs at full code, stretch (dBm) | -15 (tt) | -14.0 | | | | extracted |
 
 The eight fixed-seed mismatch samples at tt give mean gains of 16.0, 17.0, 17.8, 16.0, 15.9, 14.6, 17.3 and 17.4 dB (16.7 dB nominal), where the law core before this change spread them from 13.2 to 18.8 dB. The stage currents now spread by 4.7% over the bias bench's 100 samples, so the remaining spread of gain comes from the RF devices' own draws, which no mirror sets. The noise figure meets the specification at every corner with 0.6 dB of margin at slow_hot. There it rises from 14.8 dB at 76 GHz to 16.8 dB at 84 GHz (datasheet plots), because the VGA output node still peaks below the band. The row judges the highest-gain state, and the state noise record gives 16.39 dB at slow_hot for the noisiest state, which stands on the pending list. The swing row covers the band: the interpolator quad reached 1.512 V at fast_cold and 1.98 V.
 

@@ -43,7 +43,7 @@ Decoder (module decoder, sg13g2_stdcell at vddd):
 
 ## Normal operation
 
-Apply vdd and vddd, and sink 100 uA into iref. The bias block has no loop and no start-up circuit, so it comes up with the supplies. Hold rst_n low until both supplies are up. Reset loads the uncalibrated table (states at 11.25 + 22.5k degrees from ideal vectors on a circle of 31 codes, both varactor banks at mid code 4) and selects state 0.
+Apply vdd and vddd, and sink 100 uA into iref. The bias block has no loop and no start-up circuit. Allow 2 us after the supplies are up before you rely on a state, also each time vdd returns while vddd holds the table. The power bench reads the part 2 us after the start of a 100 ns ramp from zero, and no shorter wait was run. Hold rst_n low until both supplies are up. Reset loads the uncalibrated table (states at 11.25 + 22.5k degrees from ideal vectors on a circle of 31 codes, both varactor banks at mid code 4) and selects state 0.
 
 Load the calibrated table of the part (next section), then command a state by setting phase[3:0] and asserting strobe for one clk edge with load low. The outputs change one clock later. The largest steering base then settles to 1% in about 40 ns at tt, so allow 50 ns before you rely on the new state.
 
@@ -116,7 +116,7 @@ The model bench calibrates on the model at the corner's own supply and temperatu
 
 ## Results
 
-Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 95ec7aa, with the same figures as the run of 395e4c9) on the extracted vga_pair and interp, with the drawn RF lines modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V.
+Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 95ec7aa, with the same figures as the run of 395e4c9) on the extracted vga_pair and interp, with the drawn RF lines that end on a block port modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V. The lines inside the drawn blocks are in no figure (Layout of the drawn core, RF nets and their inductance). Put back as coils of their estimated inductance in a run outside CI, they pull the buffer tank below the band, and the noise figure row then fails at every corner and the mean gain row at both slow corners. Gain is the differential voltage at the mixer transconductor's bases over half the source EMF.
 
 | figure | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
@@ -134,7 +134,7 @@ Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a 
 | supply current spread, sigma over mean | | 4.7% | | | | schematic bias bench, 100 samples |
 | largest HBT VCE at 1.98 V, -15 dBm, worst of 76, 80 and 84 GHz (V) | 1.6 | 1.416 | 1.264 | 1.512 | 1.192 | extracted |
 | ring-down after a kick, vdd through 1 nH (dB) | -40 | -66.2 | -74.9 | -59.7 | -69.4 | extracted |
-| input 1 dB compression, highest-gain state (dBm) | -15 (tt) | -14.0 | | | | extracted |
+| input 1 dB compression, both VGAs at full code (dBm) | -15 (tt) | -14.0 | | | | extracted |
 | state phase, model against transistors, rms (deg) | 1.5 | 0.16 | 0.08 | 0.16 | | model and extracted |
 | noise figure, model against .noise in the model bench (dB) | | 11.3 against 11.8 | 15.2 against 15.5 | 9.4 against 10.0 | | model |
 | varactor trim span (deg) | 15 | 17.4 | 16.1 | 19.5 | 18.1 | model, from front-end runs |
@@ -166,4 +166,4 @@ The model's records made outside CI sit beside this datasheet, each naming the r
 | 1000-part mismatch estimate at tt, from eight fixed-seed samples | calibrated phase rms 0.60 degrees median, 1.09 worst, no part over 2 |
 | input 1 dB compression of every state at tt | -11.3 to -11.0 dBm, but 4.2 dB under the transistor bench for its own state (see below) |
 
-The compression record is pessimistic. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. The transistor compression bench gave -10.4 dBm for the highest-gain state at tt on that tuning, and gives -14.0 dBm on the present chain (table above).
+The compression record is pessimistic. The front end's gain rises by up to 4.2 dB with drive before it falls, because the VGA input devices run from a fixed base voltage, and the model's cascade of compression points cannot represent a gain that rises. The transistor compression bench sets both VGAs at full code, a setting stronger than any calibrated state, so the calibrated states compress at a higher input. It gave -10.4 dBm at tt on that tuning, and gives -14.0 dBm on the present chain (table above).
