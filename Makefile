@@ -80,7 +80,7 @@ check-decks: decks
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, each whole
+# Every configuration in signoff/, each whole, then the pending list
 # The interpolator's configuration reads the VGA pair's extracted netlist.
 signoff: layout
 	signoff extract signoff/vga_pair.toml vga_pair
@@ -89,6 +89,8 @@ signoff: layout
 		echo "signoff: $$config"; \
 		signoff run $$config || failed="$$failed $$config"; \
 	done; \
+	echo "signoff: pending items (signoff/pending)"; \
+	cat signoff/pending || exit 1; \
 	if [ -n "$$failed" ]; then echo "signoff: failed:$$failed"; exit 1; fi
 
 # Block benches at the crossed corners, one bench and one corner at a time.
