@@ -98,7 +98,7 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 95ec7aa (2026-12-20, `git clone . /tmp/ci2/main`, a read-only copy of the shared folder beside it, run as `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,156 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, the lock comparison passed, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 223 known-answer tests passed. The run of 395e4c9 before it, whose circuits differ only in comments, recorded the same figures to every digit that signoff records, and the plots were drawn from its records. The commits after 95ec7aa change only the documents.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 4a9cc76 (2026-12-21, `git clone . /tmp/ci4/main`, a read-only copy of the shared folder beside it, run as `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,638 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, the lock comparison passed, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 223 known-answer tests passed. Its circuits are those of 95ec7aa, and every worst figure and range in its report agrees to the digits shown with the figures recorded from the run of 95ec7aa, so that run's per-corner figures are kept. The plots were drawn from the records of the run of 395e4c9, whose circuits differ only in comments. The commit after 4a9cc76 changes only the documents.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
@@ -164,11 +164,13 @@ On the extracted VGA the phase over codes 1 to 31 spreads by 59 to 77 degrees ov
 
 ### CPU time
 
-The run took 98.9 core-minutes of CPU (5,860 s user and 76 s system, from `/usr/bin/time`), under the budget of 120, so a 2-core machine needs about 50 minutes. The run of 395e4c9 on the same machine took 115.8, so runs of one tree differ by about a sixth here, and a machine a third slower could reach about 154 core-minutes, about 77 minutes on 2 cores. The run of e4a9449 took 133 core-minutes on this machine. The new bias core made the whole shifter's operating point cheaper (163 Newton iterations at tt and 27 C against 310, and the fixed gmin ladder converges again there), while the buffers of separate units and the wider varactor banks added devices back. `option itl2=30` would have cut the shifter's iterations by about a fifth but moved recorded figures in the sixth digit, so it was not adopted. The design notes hold the iteration counts and both attempts.
+The run took 146.2 core-minutes of CPU (8,694 s user and 79 s system, from `/usr/bin/time`), over the budget of 120, so a 2-core machine like this one (a 2.0 GHz Xeon) needs about 73 minutes. The run of 1c476a7 just before it, whose tree differs only in the documents, the Makefile's pending print and the pending list, took 160.5 core-minutes on the same machine. The run of 95ec7aa took 98.9 and the run of 395e4c9 115.8 on the machine of an earlier session, so the machines here differ by more than the third that the budget allows for, and the CPU time stands on the pending list. The new bias core made the whole shifter's operating point cheaper (163 Newton iterations at tt and 27 C against 310, and the fixed gmin ladder converges again there), while the buffers of separate units and the wider varactor banks added devices back. `option itl2=30` would have cut the shifter's iterations by about a fifth but moved recorded figures in the sixth digit, so it was not adopted. The design notes hold the iteration counts and both attempts.
 
 ## Open items
 
-The pending list in signoff/pending holds every unmet figure and every part not built yet, each with its reason.
+The pending list in signoff/pending holds every unmet figure and every part not built yet, each with its reason. `make signoff` prints it at the end of every CI run.
+
+The CI's CPU time is over its budget on this session's machine (see CPU time above).
 
 Four of the eight mismatch samples at tt still choose a varactor code within one step of an end of its bank, after three attempts (the mismatch-robust bias core, buffers built from separate units and banks widened by half). None has more than 0.28 degrees of skew left, and widening the banks again costs noise figure at slow_hot. The noisiest state's noise figure at slow_hot, 16.39 dB, is over the 16 dB that the row sets for the highest-gain state.
 
