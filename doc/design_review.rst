@@ -313,7 +313,7 @@ The landed chain with cascode buffers and the bias law was measured by runs besi
      - Built: the flat sink from the level is gone, and the level and slope resistors were solved for a = 1.75 with the slope current zero at 27 C. The law holds within 7.0% at the four corners and 5.2% at the four crossings.
      - bias.law_error_pct at every corner and crossing (make crossed)
    * - L1
-     - Only the RF lines that end on a block port are modelled. With the inner lines put back, the noise row fails at every corner.
+     - Only lines ending on a block port are modelled. With the inner lines back, the noise row fails everywhere.
      - misleads a reader
-     - Stated in the datasheet's Results.
+     - Not built. The datasheet says so, and inner_rf_lines is pending.
      - no bench

@@ -43,7 +43,7 @@ Decoder (module decoder, sg13g2_stdcell at vddd):
 
 ## Normal operation
 
-Apply vdd and vddd, and sink 100 uA into iref. The bias block has no loop and no start-up circuit. Allow 2 us after the supplies are up before you rely on a state, also each time vdd returns while vddd holds the table. The power bench reads the part 2 us after the start of a 100 ns ramp from zero, and no shorter wait was run. Hold rst_n low until both supplies are up. Reset loads the uncalibrated table (states at 11.25 + 22.5k degrees from ideal vectors on a circle of 31 codes, both varactor banks at mid code 4) and selects state 0.
+Apply vdd and vddd, and sink 100 uA into iref. The bias block has no loop and no start-up circuit. Allow 2 us after the supplies are up before you rely on a state. The power bench reads the part 2 us after the start of a 100 ns ramp from zero. No shorter wait was run, and no return of vdd with vddd held was run either, so allow the same wait each time vdd comes back. Hold rst_n low until both supplies are up. Reset loads the uncalibrated table (states at 11.25 + 22.5k degrees from ideal vectors on a circle of 31 codes, both varactor banks at mid code 4) and selects state 0.
 
 Load the calibrated table of the part (next section), then command a state by setting phase[3:0] and asserting strobe for one clk edge with load low. The outputs change one clock later. The largest steering base then settles to 1% in about 40 ns at tt, so allow 50 ns before you rely on the new state.
 
