@@ -98,7 +98,7 @@ make model-mismatch
 
 ## Results
 
-Every figure below comes from one run of `.ci/run` on a clean clone of commit 4a9cc76 (2026-12-21, `git clone . /tmp/ci4/main`, a read-only copy of the shared folder beside it, run as `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,638 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, the lock comparison passed, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 223 known-answer tests passed. Its circuits are those of 95ec7aa, and every worst figure and range in its report agrees to the digits shown with the figures recorded from the run of 95ec7aa, so that run's per-corner figures are kept. The plots were drawn from the records of the run of 395e4c9, whose circuits differ only in comments. The commit after 4a9cc76 changes only the documents.
+Every figure below comes from one run of `.ci/run` on a clean clone of commit 598f1b1 (2026-12-21, `git clone . /tmp/clean`, a read-only copy of the shared folder beside it, run as `/usr/bin/time -v bash .ci/run` with an empty HOME and CI=true). The view column says where each figure comes from: extracted means the whole shifter with the drawn vga_pair and interp simulated from their extracted layouts (capacitance only), the drawn RF lines that end on a block port modelled as coils at the top level, and the other blocks as schematics. The run exited 0 after 1,636 s of wall time on 8 cores. `signoff run` ended SIGNOFF PASS on signoff/gibrot.toml (every row met, the lock comparison passed, all four planted faults caught), on signoff/vga_pair.toml and on signoff/interp.toml, and 223 known-answer tests passed. Its circuits are those of 95ec7aa, and every worst figure and range in its report agrees to the digits shown with the figures recorded from the run of 95ec7aa, so that run's per-corner figures are kept. The plots were drawn from the records of the run of 395e4c9, whose circuits differ only in comments. The commit after 598f1b1 changes only the documents and the text of the pending list.
 
 | row | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|
@@ -164,7 +164,7 @@ On the extracted VGA the phase over codes 1 to 31 spreads by 59 to 77 degrees ov
 
 ### CPU time
 
-The run took 146.2 core-minutes of CPU (8,694 s user and 79 s system, from `/usr/bin/time`), over the budget of 120, so a 2-core machine like this one (a 2.0 GHz Xeon) needs about 73 minutes. The run of 1c476a7 just before it, whose tree differs only in the documents, the Makefile's pending print and the pending list, took 160.5 core-minutes on the same machine. The run of 95ec7aa took 98.9 and the run of 395e4c9 115.8 on the machine of an earlier session, so the machines here differ by more than the third that the budget allows for, and the CPU time stands on the pending list. The new bias core made the whole shifter's operating point cheaper (163 Newton iterations at tt and 27 C against 310, and the fixed gmin ladder converges again there), while the buffers of separate units and the wider varactor banks added devices back. `option itl2=30` would have cut the shifter's iterations by about a fifth but moved recorded figures in the sixth digit, so it was not adopted. The design notes hold the iteration counts and both attempts.
+The run took 151.9 core-minutes of CPU (9,033 s user and 81 s system, from `/usr/bin/time`), over the budget of 120, so a 2-core machine like this one (a 2.0 GHz Xeon) needs about 76 minutes. The runs of 1c476a7 and 4a9cc76 before it, with the same circuits and benches, took 160.5 and 146.2 core-minutes on the same machine. The run of 95ec7aa took 98.9 and the run of 395e4c9 115.8 on the machine of an earlier session, so the machines here differ by more than the third that the budget allows for, and the CPU time stands on the pending list. The new bias core made the whole shifter's operating point cheaper (163 Newton iterations at tt and 27 C against 310, and the fixed gmin ladder converges again there), while the buffers of separate units and the wider varactor banks added devices back. `option itl2=30` would have cut the shifter's iterations by about a fifth but moved recorded figures in the sixth digit, so it was not adopted. The design notes hold the iteration counts and both attempts.
 
 ## Open items
 

@@ -116,7 +116,7 @@ The model bench calibrates on the model at the corner's own supply and temperatu
 
 ## Results
 
-Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 95ec7aa, with the same figures as the run of 395e4c9 and, to the digits shown, the run of 4a9cc76) on the extracted vga_pair and interp, with the drawn RF lines that end on a block port modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V. The lines inside the drawn blocks are in no figure (Layout of the drawn core, RF nets and their inductance). Put back as coils of their estimated inductance in a run outside CI, they pull the buffer tank below the band, and the noise figure row then fails at every corner and the mean gain row at both slow corners. Gain is the differential voltage at the mixer transconductor's bases over half the source EMF.
+Unless a row says otherwise, every figure comes from one CI run (`.ci/run` on a clean clone of commit 95ec7aa, with the same figures as the run of 395e4c9 and, to the digits shown, the run of 598f1b1) on the extracted vga_pair and interp, with the drawn RF lines that end on a block port modelled as coils and the other blocks as schematics, each part calibrated at 27 C and 1.8 V. The lines inside the drawn blocks are in no figure (Layout of the drawn core, RF nets and their inductance). Put back as coils of their estimated inductance in a run outside CI, they pull the buffer tank below the band, and the noise figure row then fails at every corner and the mean gain row at both slow corners. Gain is the differential voltage at the mixer transconductor's bases over half the source EMF.
 
 | figure | limit | tt | slow_hot | fast_cold | slow_cold | view |
 |---|---|---|---|---|---|---|

@@ -484,4 +484,4 @@ The widened banks lower the gain ahead of the buffers by about 0.6 dB, which sho
 The top level models as coils only the drawn lines that end on a block port. The lines inside vga_pair and interp (Layout of the drawn core, RF nets and their inductance) are in no figure, because the extraction holds capacitance only. A run outside CI put them back as coils of their estimates and found the VGA input stub and base trunk in series with the VGA input branch that resonates the buffer tank, which pulled that tank below the band and failed the noise figure row at every corner. The datasheet had said the drawn RF lines were modelled and now names which ones. The circuit fix, shorter stubs and trunks or a buffer tank tuned with them in the top level, is not built and stands on the pending list.
 
 ## CPU time on a slower machine
-The clean-clone CI runs of 1c476a7 and 4a9cc76, with the circuits and benches of 95ec7aa, took 160.5 and 146.2 core-minutes on a 2.0 GHz Xeon, where 95ec7aa had taken 98.9 on an earlier session's machine. The margin of a third that the budget allows for did not cover this machine. The cost is still the whole shifter's operating points and calibrations (CPU time after the bias law), no cut of rows, samples, corners or tones is allowed, and the CPU time is back on the pending list.
+The clean-clone CI runs of 1c476a7, 4a9cc76 and 598f1b1, with the circuits and benches of 95ec7aa, took 160.5, 146.2 and 151.9 core-minutes on a 2.0 GHz Xeon, where 95ec7aa had taken 98.9 on an earlier session's machine. The margin of a third that the budget allows for did not cover this machine. The cost is still the whole shifter's operating points and calibrations (CPU time after the bias law), no cut of rows, samples, corners or tones is allowed, and the CPU time is back on the pending list.
